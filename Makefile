@@ -1,0 +1,61 @@
+# ----------------------------------------------------------------------------
+# Makefile      Build targets of the Caeltone project
+# ----------------------------------------------------------------------------
+
+RTL       := rtl/cal_search.sv rtl/cal_search_cosim.sv
+COSIM_DIR := build/cosim
+COSIM_LIB := $(COSIM_DIR)/cal_search.so
+CONFIG    := signoff/caeltone.toml
+PYTHON    ?= python3
+
+.PHONY: all setup cosim test check system runtimes clean
+
+all: cosim
+
+# ============================================================================
+# Packages
+# ============================================================================
+
+# ngspice, Verilator, the kit and signoff come with the machine
+setup:
+	DEBIAN_FRONTEND=noninteractive apt-get update -qq
+	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq --no-install-recommends make g++ rsync >/dev/null
+	PIP_NO_CACHE_DIR=1 $(PYTHON) -m pip install -q --disable-pip-version-check numpy scipy pytest matplotlib
+	@for tool in ngspice verilator signoff; do \
+	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
+	@test -d "$${PDK_ROOT:-/opt/pdk}/sky130A" || { echo "missing kit: sky130A under PDK_ROOT" >&2; exit 1; }
+
+# ============================================================================
+# d_cosim library of the search
+# ============================================================================
+
+# vlnggen names its output after a .v source. Given only .sv sources it
+# writes a bare .so, which is renamed here.
+cosim: $(COSIM_LIB)
+
+$(COSIM_LIB): $(RTL)
+	rm -rf $(COSIM_DIR)
+	mkdir -p $(COSIM_DIR)
+	cd $(COSIM_DIR) && ngspice vlnggen -- \
+	  --x-initial-edge \
+	  --top-module cal_search_cosim $(abspath $(RTL))
+	mv $(COSIM_DIR)/.so $@
+
+# ============================================================================
+# Tests and sign-off
+# ============================================================================
+
+test:
+	$(PYTHON) -B -m pytest -q
+
+check: all test
+	signoff run $(CONFIG)
+
+system: all
+	signoff sim $(CONFIG) system --corner tt --samples 0
+
+runtimes:
+	$(PYTHON) -B scripts/runtimes.py build/signoff/caeltone
+
+clean:
+	rm -rf $(COSIM_DIR)

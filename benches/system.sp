@@ -1,0 +1,167 @@
+* system: supply ramp, reset, calibration through d_cosim, then the tone
+* ----------------------------------------------------------------------------
+* system.sp      Whole circuit calibrates, then upconverts
+* ----------------------------------------------------------------------------
+
+.include package.spice
+.include ../circuits/caeltone.spice
+
+.param fbb     = 500e6
+.param flo     = 4e9
+.param abb     = 45.6m
+.param tramp   = 10n
+.param trel    = 93.3n
+.param ttone   = 1000n
+.param tstop   = 1040n
+
+* ============================================================================
+* Supplies and references
+* ============================================================================
+
+vdd  vdd  0 pwl(0 0 {tramp} {vdd})
+vpkg vpkg 0 pwl(0 0 {tramp} {vdd})
+iref 0 iref 20u
+rref iref 0 1meg
+
+* ============================================================================
+* Clock, reset and LO
+* ============================================================================
+
+* 50 MHz, first rising edge at 10 ns
+vclk clks 0 pulse(0 {vdd} 10n 200p 200p 9.8n 20n)
+rclk clks clk 50
+cclk clk  0   20f
+
+* released between clock edges
+vrst rsts 0 pwl(0 0 {trel} 0 {trel+0.2n} {vdd})
+rrst rsts rst_n 50
+crst rst_n 0    20f
+
+vlo  los 0 pulse(0 {vdd} 0 25p 25p {0.5/flo-25p} {1/flo})
+rlo  los lo 50
+
+* ============================================================================
+* Baseband
+* ============================================================================
+
+* idle at vcm through calibration, then the tone from ttone
+vtone tone 0 sin(0 {abb} {fbb} {ttone})
+bbp   bbps 0 v = v(vcm) + v(tone)
+bbn   bbns 0 v = v(vcm) - v(tone)
+rbp  bbps bbp 50
+rbn  bbns bbn 50
+
+* ============================================================================
+* Search
+* ============================================================================
+
+atolog  [clk rst_n cmp]  [clk_l rst_n_l cmp_l]  to_logic
+alogic  [clk_l rst_n_l cmp_l]
++       [d5_l d4_l d3_l d2_l d1_l d0_l sense_en_l az_l strobe_l done_l]
++       cal_logic
+adrive  [d5_l d4_l d3_l d2_l d1_l d0_l sense_en_l az_l strobe_l done_l]
++       [d5_r d4_r d3_r d2_r d1_r d0_r sense_en_r az_r strobe_r done_r]
++       to_analog
+
+.model to_logic   adc_bridge  in_low={vdd/2} in_high={vdd/2}
++                             rise_delay=10p fall_delay=10p
+.model cal_logic  d_cosim     simulation="$ROOT/build/cosim/cal_search.so"
++                             delay=300p
+.model to_analog  dac_bridge  out_low=0 out_high={vdd} out_undef={vdd/2}
++                             input_load=1f t_rise=100p t_fall=100p
+
+* output drivers
+xbd5  d5_r        0  0  vdd  vdd  d5        sky130_fd_sc_hd__buf_2
+xbd4  d4_r        0  0  vdd  vdd  d4        sky130_fd_sc_hd__buf_2
+xbd3  d3_r        0  0  vdd  vdd  d3        sky130_fd_sc_hd__buf_2
+xbd2  d2_r        0  0  vdd  vdd  d2        sky130_fd_sc_hd__buf_2
+xbd1  d1_r        0  0  vdd  vdd  d1        sky130_fd_sc_hd__buf_2
+xbd0  d0_r        0  0  vdd  vdd  d0        sky130_fd_sc_hd__buf_2
+xbse  sense_en_r  0  0  vdd  vdd  sense_en  sky130_fd_sc_hd__buf_2
+xbaz  az_r        0  0  vdd  vdd  az        sky130_fd_sc_hd__buf_2
+xbst  strobe_r    0  0  vdd  vdd  strobe    sky130_fd_sc_hd__buf_2
+xbdn  done_r      0  0  vdd  vdd  done      sky130_fd_sc_hd__buf_2
+
+* wire loads
+cwd5  d5        0  10f
+cwd4  d4        0  10f
+cwd3  d3        0  10f
+cwd2  d2        0  10f
+cwd1  d1        0  10f
+cwd0  d0        0  10f
+cwse  sense_en  0  10f
+cwaz  az        0  10f
+cwst  strobe    0  10f
+cwdn  done      0  10f
+cwcm  cmp       0  5f
+
+* ============================================================================
+* Device and package
+* ============================================================================
+
+xdut vdd 0 lo bbp bbn outp outn iref vcm d5 d4 d3 d2 d1 d0
++ sense_en az strobe cmp caeltone
+
+xpadp outp pad
+xpadn outn pad
+xchp  vpkg outp bondwire
+xchn  vpkg outn bondwire
+xwp   outp antp bondwire
+xwn   outn antn bondwire
+xant  antp antn antenna
+
+* ============================================================================
+* Run
+* ============================================================================
+
+.options num_threads=1
+.tran 0.5p {tstop} 0 5p
+.save v(vdd) v(antp) v(antn) v(xdut.gp) v(xdut.gn) i(vdd) i(vpkg) v(outp) v(outn)
++ v(clk) v(rst_n) v(done) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(cmp)
++ v(xdut.sp) v(xdut.sn) v(strobe) v(az) v(xdut.op) v(xdut.on)
+
+.control
+set filetype=binary
+run
+
+* spectra for the post script
+let vant  = v(antp) - v(antn)
+let vgate = v(xdut.gp) - v(xdut.gn)
+write system.raw vant vgate
+
+* calibration
+let samples  = length(time)
+let vfinal   = v(vdd)[samples-1]
+let half     = vfinal/2
+meas tran t_release when v(rst_n)=$&half rise=1
+meas tran t_done    when v(done)=$&half  rise=1
+let clk_high = v(clk) gt half
+let clk_up   = clk_high[1,samples-1] - clk_high[0,samples-2]
+let edge_t   = time[1,samples-1]
+let counted  = (clk_up gt 0.5) and (edge_t gt t_release) and (edge_t lt t_done)
+let cal_cycles = floor(mean(counted) * length(counted) + 0.5)
+echo "cal_cycles = $&cal_cycles"
+
+meas tran d5f find v(d5) at=1030n
+meas tran d4f find v(d4) at=1030n
+meas tran d3f find v(d3) at=1030n
+meas tran d2f find v(d2) at=1030n
+meas tran d1f find v(d1) at=1030n
+meas tran d0f find v(d0) at=1030n
+let code_final = floor((32*d5f + 16*d4f + 8*d3f + 4*d2f + 2*d1f + d0f)/vfinal + 0.5)
+echo "code_final = $&code_final"
+
+* supply after calibration, LO source excluded
+meas tran i_core avg i(vdd)  from=1020n to=1040n
+meas tran i_pair avg i(vpkg) from=1020n to=1040n
+let idd_ma  = -1000*(i_core + i_pair)
+let pair_ma = -1000*i_pair
+echo "idd_ma = $&idd_ma"
+echo "pair_ma = $&pair_ma"
+
+meas tran peak_p max v(outp) from=1020n to=1040n
+meas tran peak_n max v(outn) from=1020n to=1040n
+let drain_peak_v = (peak_p gt peak_n)*peak_p + (peak_p le peak_n)*peak_n
+echo "drain_peak_v = $&drain_peak_v"
+.endc
+.end

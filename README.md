@@ -1,0 +1,80 @@
+# Caeltone
+
+Caeltone is a low-power UWB impulse-radio upconverter IP on SKY130. A
+differential sigma-delta bitstream at the gates of an nfet_01v8 pair is
+chopped by one LO-driven tail switch at 4 GHz, and the drain current drives a
+100 ohm antenna through bond wires. At every power-up a six-bit
+successive-approximation search senses the residual LO feedthrough at the
+drains, trims the offset of the pair with a current DAC, and then powers the
+sense path down.
+
+## 1. Block diagram
+
+```
+  bbp ──┬──C──┬─────────────┐                               VDD (package)
+        └─Rb──┤ gp        ┌─┴─────────────┐  outp   pad  choke ─┘ └─ choke
+              │           │ mixer         ├───┬────■────bondwire──┐
+  vcm (out, baseband      │ M1/M2 pair    │   │    outn           antenna
+   common mode)           │ M3 tail (lo)  ├───┼─┬──■────bondwire──┘ 100 ohm
+  bbn ──┬──C──┬───────────┤ tuning C      │   │ │
+        └─Rb──┘ gn        └───────────────┘   │ │
+     ▲ dac d[5:0] (units sink through Rb)      │ │
+     │                                   ┌────┴─┴────┐ lo (same node as M3)
+  cal_search (SV) ◄── cmp ── comparator ◄ preamp ◄ sense (mixer + RC)
+     clk 50 MHz, rst_n        strobe        az
+```
+
+The gate resistor Rb runs from each baseband input to its gate, in parallel
+with the coupling MIM, so a held bit level reaches the gates. The baseband
+driver must centre its outputs on vcm, which the replica bias sets.
+
+| Cell | Ports | Contents |
+|---|---|---|
+| mixer | bbp bbn gp gn lo outp outn vss | coupling MIMs, M1/M2 pair (ABBA, dummies), M3 tail switch, tuning MIMs |
+| bias | iref vcm nb vdd vss | 1/40 replica of pair and switch with the DAC's mid-code drop, vcm decoupling, nb |
+| dac | bbp bbn gp gn d5..d0 nb vdd vss | res_high_po gate resistors, binary current units, 32-unit reference on gn |
+| sense | outp outn lo en sp sn vdd vss | AC coupling, LO-driven switches, enable switches, res_high_po and MIM filter |
+| preamp | sp sn az en op on nb vdd vss | single-stage PMOS amplifier with input offset storage |
+| comparator | op on strobe q vdd vss | StrongARM latch and SR latch |
+| caeltone | vdd vss lo bbp bbn outp outn iref vcm d5..d0 sense_en az strobe cmp | top level, instances only |
+| cal_search | clk rst_n cmp d[5:0] sense_en az strobe done | SystemVerilog search, run in ngspice through d_cosim and Verilator |
+
+## 2. Results
+
+RESULTS_TABLE
+
+## 3. Running it
+
+The project needs the sign-off command `signoff` (installed on the
+project's machines), ngspice 45 with XSPICE d_cosim, Verilator, the sky130A
+kit under `$PDK_ROOT`, GNU make and Python 3 with numpy, scipy and pytest.
+`signoff run` ends with one verdict line, and only SIGNOFF PASS is signed
+off. SIGNOFF OPEN means that everything that failed stands in
+`signoff/pending`, which CI prints.
+
+The main job, the system testbench at the typical corner (one transient that
+calibrates and then upconverts), is run on a fresh machine with
+
+    make setup system
+
+and the tests, which run pytest and then `signoff run signoff/caeltone.toml`
+whole, with
+
+    make setup check
+
+`make setup` installs the Debian and Python packages and stops if a tool that
+comes with the machine is missing. `.ci/run` runs `make setup`, builds the
+d_cosim library from source, runs `make check`, prints the run time of each bench at each
+corner and prints `signoff/pending`.
+
+## 4. Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| circuits/ | hand-written SPICE subcircuits, one block a file |
+| rtl/ | cal_search and its d_cosim wrapper |
+| benches/ | ngspice testbenches, and the locked package model |
+| caeltone/ | spectrum measurement used by the benches' post scripts |
+| signoff/ | configuration, locked limits and the pending list |
+| tests/ | pytest tests of the measurement |
+| doc/ | design review table and notes on design failures |
