@@ -18,10 +18,9 @@ xik2 clkb  strobe vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4    ad=1.16 as=1.16 
 * PMOS pair, because the preamp output sits near 0.7 V at ss_cold
 xmt   tail  clkb  vdd   vdd  sky130_fd_pr__pfet_01v8 l=0.15 w=8    ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* same density as the preamp pair at the same gate-source drop, so about
-* 10 uA a side at every corner, and 8 um2 for the offset
-xm1   xa    op    tail  vdd  sky130_fd_pr__pfet_01v8 l=0.5  w=16   ad=4.64 as=4.64 pd=32.58 ps=32.58
-xm2   xb    on    tail  vdd  sky130_fd_pr__pfet_01v8 l=0.5  w=16   ad=4.64 as=4.64 pd=32.58 ps=32.58
+* 18 um2 a side for an offset sigma near 2 mV
+xm1   xa    op    tail  vdd  sky130_fd_pr__pfet_01v8 l=0.75 w=24   ad=6.96 as=6.96 pd=48.58 ps=48.58
+xm2   xb    on    tail  vdd  sky130_fd_pr__pfet_01v8 l=0.75 w=24   ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * cross-coupled inverters, outputs reset low
 xm3   outa  outb  xa    vdd  sky130_fd_pr__pfet_01v8 l=0.3  w=4    ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -17,39 +17,40 @@ xrbn bbn gn vss sky130_fd_pr__res_high_po w=1 l=11
 * Binary units
 * ============================================================================
 
-* a unit is W/L = 0.42/16 off the W/L = 2/4 nb diode, about 130 nA, so one
-* LSB moves gp by about 0.5 mV through 4 kohm
+* a unit is one 0.42/16 finger off the W/L = 2/4 nb diode, about 130 nA, so
+* one LSB moves gp by about 0.5 mV through 4 kohm. Every bit is built of the
+* same finger, because scaling the finger width left a 2 LSB step at mid-code.
 
 * bit 5
-xmsk5 n5   nb   vss vss sky130_fd_pr__nfet_01v8 l=16   w=13.44 nf=4 ad=2.44 as=2.44 pd=18.25 ps=18.25
+xmsk5 n5   nb   vss vss sky130_fd_pr__nfet_01v8 l=16   w=13.44 nf=32 ad=2.01 as=2.01 pd=23.43 ps=23.43
 xmon5 gp   d5   n5  vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmof5 vdd  d5b  n5  vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmip5 d5b d5   vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xmin5 d5b d5   vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * bit 4
-xmsk4 n4   nb   vss vss sky130_fd_pr__nfet_01v8 l=16   w=6.72 nf=2 ad=1.46 as=1.46 pd=10.95 ps=10.95
+xmsk4 n4   nb   vss vss sky130_fd_pr__nfet_01v8 l=16   w=6.72 nf=16 ad=1.04 as=1.04 pd=12.07 ps=12.07
 xmon4 gp   d4   n4  vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmof4 vdd  d4b  n4  vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmip4 d4b d4   vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xmin4 d4b d4   vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * bit 3
-xmsk3 n3   nb   vss vss sky130_fd_pr__nfet_01v8 l=16   w=3.36 nf=1 ad=0.974 as=0.974 pd=7.3 ps=7.3
+xmsk3 n3   nb   vss vss sky130_fd_pr__nfet_01v8 l=16   w=3.36 nf=8 ad=0.548 as=0.548 pd=6.39 ps=6.39
 xmon3 gp   d3   n3  vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmof3 vdd  d3b  n3  vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmip3 d3b d3   vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xmin3 d3b d3   vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * bit 2
-xmsk2 n2   nb   vss vss sky130_fd_pr__nfet_01v8 l=16   w=1.68 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xmsk2 n2   nb   vss vss sky130_fd_pr__nfet_01v8 l=16   w=1.68 nf=4 ad=0.304 as=0.304 pd=3.55 ps=3.55
 xmon2 gp   d2   n2  vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmof2 vdd  d2b  n2  vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmip2 d2b d2   vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xmin2 d2b d2   vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * bit 1
-xmsk1 n1   nb   vss vss sky130_fd_pr__nfet_01v8 l=16   w=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xmsk1 n1   nb   vss vss sky130_fd_pr__nfet_01v8 l=16   w=0.84 nf=2 ad=0.183 as=0.183 pd=2.13 ps=2.13
 xmon1 gp   d1   n1  vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmof1 vdd  d1b  n1  vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmip1 d1b d1   vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -67,7 +68,7 @@ xmin0 d0b d0   vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.122 as=0.
 * ============================================================================
 
 * 32 fixed units, so both gates drop alike at mid-code and the replica can copy it
-xmskr nr   nb   vss vss sky130_fd_pr__nfet_01v8 l=16   w=13.44 nf=4 ad=2.44 as=2.44 pd=18.25 ps=18.25
+xmskr nr   nb   vss vss sky130_fd_pr__nfet_01v8 l=16   w=13.44 nf=32 ad=2.01 as=2.01 pd=23.43 ps=23.43
 xmonr gn   vdd  nr  vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * wire loads

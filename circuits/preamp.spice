@@ -48,9 +48,9 @@ xmin op    gn    tail  tail sky130_fd_pr__pfet_01v8 l=0.5  w=20   ad=5.8  as=5.8
 xmlp on    nb    vss   vss  sky130_fd_pr__nfet_01v8 l=4    w=10   ad=2.9  as=2.9  pd=20.58 ps=20.58
 xmln op    nb    vss   vss  sky130_fd_pr__nfet_01v8 l=4    w=10   ad=2.9  as=2.9  pd=20.58 ps=20.58
 
-* common-mode sense, 200 kohm a side sets the gain near 30
-xrcp op    cm    vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrcn on    cm    vss sky130_fd_pr__res_high_po w=0.35 l=200
+* common-mode sense, 300 kohm a side sets the loop gain near 40
+xrcp op    cm    vss sky130_fd_pr__res_high_po w=0.35 l=300
+xrcn on    cm    vss sky130_fd_pr__res_high_po w=0.35 l=300
 
 * ============================================================================
 * Offset storage

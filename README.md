@@ -41,7 +41,28 @@ driver must centre its outputs on vcm, which the replica bias sets.
 
 ## 2. Results
 
-RESULTS_TABLE
+The table below gives every row of the specification with its best figure so
+far. Figures come from the schematic, with estimated wire loads, and were
+made by `signoff sim signoff/caeltone.toml BENCH --corner tt` on 2026-12-22
+(the system bench with `--samples 0`). CI runs every row at every corner, and
+rows not met stand in `signoff/pending` with their reason.
+
+| Row | Limit | Figure | Corner | Source |
+|---|---|---|---|---|
+| main_typical (system gain) | at least -12 dB | -6.85 dB | tt | schematic |
+| conversion_gain (upconvert) | at least -12 dB | -7.45 dB | tt | schematic |
+| lo_feedthrough | at most -25 dBc | -13.7 dBc, not met (search settled at code 15) | tt, nominal | schematic |
+| lo_feedthrough_precal | printed | -64.0 dBc | tt, nominal | schematic |
+| calibration_cycles | at most 48 | 45 | tt | schematic |
+| lo_plus_3fbb | at most -30 dBc | -52.2 dBc | tt | schematic |
+| supply_current | at most 3 mA | 1.34 mA (pair 1.28 mA) | tt | schematic |
+| preamp_stability | at least 60 deg | 107 deg | tt | schematic |
+| sense_per_lsb (own) | at least 0.3 mV | 0.748 mV | tt | schematic |
+| gate_dc_ratio (own) | at least 0.95 | 1.00 | tt | schematic |
+| psd_peak | at most -41 dBm/MHz | not built | | model |
+| logic and flow rows | | not built | | |
+
+The drain peak at tt is 1.94 V (system bench).
 
 ## 3. Running it
 
