@@ -1,0 +1,154 @@
+.. ---------------------------------------------------------------------------
+.. architecture.rst      Caeltone plan changes after the first cut
+.. ---------------------------------------------------------------------------
+
+Caeltone architecture changes
+=============================
+
+1. Scope
+--------
+
+The first cut upconverts at every corner, but its calibration leaves the
+feedthrough worse than before. The search cleared bits 5 and 4 whatever the
+sense said, because the comparator did not resolve at the preamplifier's
+output common mode and because nb, vref and the DAC units were still
+charging through the first slots. This page records the changes made to the
+blocks of the calibration chain and to the bias. Ports, the search, the
+package and the signal path stay as they were, except where a row below says
+otherwise.
+
+2. Start-up
+-----------
+
+Every bias node must settle within 80 ns of the supply reaching its final
+value, at every corner, to a quarter LSB as seen at the gates or at the sense
+output. The system bench releases reset 83 ns after the supply ramp ends, and
+calibration ends 45 cycles later.
+
+.. list-table:: Start-up changes
+   :header-rows: 1
+
+   * - Node
+     - First cut
+     - Change
+   * - nb
+     - a 2.5 uA diode charges about 6 pF of DAC-unit and preamplifier-load
+       gates, 99% after 958 ns at tt
+     - the DAC units and the nb diode keep their current density, and nb is
+       driven by an NMOS source follower from the drain of its reference
+       device (a buffered mirror), biased near 60 uA and compensated at that
+       drain, so nb slews in a few ns and settles with a time constant near
+       10 ns
+   * - vcm
+     - 20 uA into the replica and 1.8 pF of decoupling
+     - driven by the replica loop of section 3, whose output stage slews the
+       decoupling within 30 ns
+   * - vref
+     - about 72 kohm into 1.3 pF, a time constant near 96 ns
+     - the divider's Thevenin resistance drops to about 10 kohm (about 36 uA
+       while sense_en is high, none after calibration), a time constant near
+       21 ns with the filter path
+
+A buffer that is stacked under the supply has little headroom at ss_cold,
+and a follower gate charged from a 2.5 uA source slews for about 90 ns. So
+the nb driver must start from above (its compensation returned to vdd, or a
+charge path that the supply ramp itself drives), and its loop and the
+replica's loop each get a broken-loop margin run and a start-up run at
+every corner.
+
+The nb line keeps its definition, the gate voltage of an nfet_01v8 at
+1.25 uA/um and L = 4 um, so the preamplifier's load mirror is unchanged. A
+bench prints the settling time of nb, vcm and vref from the supply ramp, and
+the differential gate voltage and sense output with the DAC held at code 48.
+vref is a common-mode node, so its tolerance is taken on the sense output
+(a quarter LSB of sp - sn), and its time constant includes the filter's
+charge path (about 21 ns at tt and 28 ns at ss_hot).
+
+3. Replica bias and gain window
+-------------------------------
+
+The replica sets vcm so that the pair carries a fixed multiple of the replica
+current. In the first cut the replica's drain sat at its gate voltage while
+the pair's drains sit at the supply, so drain-induced barrier lowering made
+the pair draw 1.28 mA at tt and 2.07 mA at ff_cold, against a design current
+of 0.8 mA. Its single 2.5 um device also gave the pair current a mismatch
+spread of about 25%.
+
+.. list-table:: Replica changes
+   :header-rows: 1
+
+   * - Item
+     - Change
+   * - Drain voltage
+     - the replica pair device and switch replica carry their current with
+       the drain held near the supply. A one-stage OTA cannot do this (its
+       inputs sit 0.2 V under the supply), and an OTA compensated by the vcm
+       MIM alone cannot both slew vcm in 30 ns and keep 60 deg. The loop
+       needs a folded-cascode or equivalent stage, a low drain resistance
+       on the replica, or a start-up path that slews vcm before the loop
+       takes over
+   * - Scale
+     - 1/4 of the pair side (25 um in 2.5 um fingers) and of the tail
+       switch, so the replica's own mismatch moves the pair current by about
+       2.6% at tt and 3.3% cold (one sigma, Avt 3.4 mV um)
+   * - Current
+     - the pair current at tt rises to about 1.3 mA, where the first cut
+       gave -7.5 dB
+   * - Temperature
+     - the replica current is the bench reference plus a term that grows
+       with temperature (the difference of two gate-source voltages across
+       a res_high_po resistor), sized at the res-high and res-low corners,
+       because the resistor's corner spread cuts the term at ss_hot and
+       raises it at ff_cold
+   * - Window
+     - conversion gain at least -10 dB at ss_hot and at most -4 dB at
+       ff_cold on the schematic, with margin kept for extraction
+
+The supply current stays below 2.2 mA at tt (row limit 3 mA). The system bench
+prints the pair current and the peak drain-source voltage of M1, M2 and M3 at
+every corner and sample.
+
+4. DAC span
+-----------
+
+The gate resistor falls to about 3.3 kohm at ff_cold. The unit current is
+raised so that the smaller half-span is at least 14.5 mV there (an LSB of
+about 0.47 mV at ff_cold and 0.56 mV at tt), which still covers more than
+5 sigma of pair offset at every corner. A DC bench over codes 0, 32 and 63
+prints the smaller half-span.
+
+5. Sense chain
+--------------
+
+.. list-table:: Sense chain changes
+   :header-rows: 1
+
+   * - Block
+     - Change
+   * - Sense
+     - faster vref (section 2). Filter and coupling otherwise unchanged.
+       The sense bench steps the code only after start-up and prints the up
+       and down steps apart.
+   * - Preamplifier
+     - a capacitor across each 300 kohm common-mode sense resistor puts a
+       zero under the common-mode loop's crossover, so that loop reaches at
+       least 60 deg. The differential and the common-mode loop are each
+       broken during auto-zero by double injection (voltage and current),
+       and the worse margin is the figure. The amplify cycle must still
+       settle within 20 ns. The self-biased common-mode loop gets a
+       start-up run.
+   * - Comparator
+     - the StrongARM takes an NMOS input pair, because the preamplifier's
+       output common mode sits near 0.95 V at tt and 0.85 V at ss_cold,
+       where a PMOS pair has too little source-gate voltage. It must
+       resolve a one-LSB step at the sense output (about 0.35 mV, 10 mV at
+       its input at the preamplifier's settled gain) of either sign within its
+       strobe cycle at every corner. The preamplifier output settles to
+       about 77% in its 20 ns amplify cycle at the first cut's current
+       (a time constant near 14 ns with the comparator's input), so the
+       chain is budgeted at a gain of 23, or the pair current is raised.
+
+A chain bench holds the DAC one LSB and sixteen LSB either side of
+balance, runs the sense, preamplifier and comparator through the search's
+own az and strobe timing for one slot each, and prints the number of wrong
+decisions. It runs at every corner as a row of the project's own.
