@@ -118,7 +118,7 @@ xant  antp antn antenna
 .tran 0.5p {tstop} 0 5p
 .save v(vdd) v(antp) v(antn) v(xdut.gp) v(xdut.gn) i(vdd) i(vpkg) v(outp) v(outn)
 + v(clk) v(rst_n) v(done) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(cmp)
-+ v(xdut.sp) v(xdut.sn) v(strobe) v(az) v(xdut.op) v(xdut.on)
++ v(xdut.xmixer.tail)
 
 .control
 set filetype=binary
@@ -159,9 +159,18 @@ let pair_ma = -1000*i_pair
 echo "idd_ma = $&idd_ma"
 echo "pair_ma = $&pair_ma"
 
-meas tran peak_p max v(outp) from=1020n to=1040n
-meas tran peak_n max v(outn) from=1020n to=1040n
+* peak drain-source voltages of the pair and the tail switch, tone running
+let vds_m1 = v(outp) - v(xdut.xmixer.tail)
+let vds_m2 = v(outn) - v(xdut.xmixer.tail)
+meas tran peak_p  max v(outp) from=1020n to=1040n
+meas tran peak_n  max v(outn) from=1020n to=1040n
+meas tran peak_m1 max vds_m1  from=1020n to=1040n
+meas tran peak_m2 max vds_m2  from=1020n to=1040n
+meas tran peak_m3 max v(xdut.xmixer.tail) from=1020n to=1040n
 let drain_peak_v = (peak_p gt peak_n)*peak_p + (peak_p le peak_n)*peak_n
+let vds_pair_v   = (peak_m1 gt peak_m2)*peak_m1 + (peak_m1 le peak_m2)*peak_m2
 echo "drain_peak_v = $&drain_peak_v"
+echo "vds_pair_peak_v = $&vds_pair_v"
+echo "vds_tail_peak_v = $&peak_m3"
 .endc
 .end

@@ -8,9 +8,14 @@ Caeltone design review
 The plan was reviewed before design work by reviewers who had no part in it.
 They worked concrete cases through the plan and reported only faults that
 they could show. A second review of the plan added two cases (S1 and S2). The
-table below gives each failing case, its severity, the fix or the reason for
-none, and the test or run that covers it. Rows that name a run at one corner
-only are still open at the other corners in ``signoff/pending``.
+first cut was then reviewed by reading its netlists and by running it (C1 to
+C6), the repairs to the plan were reviewed by reading and hand calculation
+(D1 to D5), and the changed plan in ``doc/architecture.rst`` was reviewed by
+one reviewer who had no part in it and got only the specification and the
+changed plan, by reading and hand calculation (E1 to E9). The table below
+gives each failing case, its severity, the fix or the reason for none, and
+the test or run that covers it. Rows that name a run at one corner only are
+still open at the other corners in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -83,3 +88,134 @@ only are still open at the other corners in ``signoff/pending``.
        comes with the layout and holds the transistor rows on the extracted
        netlist.
      - Not built yet. Listed in ``signoff/pending``.
+   * - C1
+     - The search ends at code 15 whatever the offset. At the first strobes
+       the preamplifier outputs sit near 1.0 V, where the PMOS StrongARM
+       pair barely conducts, and nb, the DAC units and vref are still
+       charging through the first slots.
+     - Serious
+     - Bias nodes settle within 80 ns of the supply. The comparator works
+       over the preamplifier's real output common mode.
+     - Bench chain (row chain_decisions), bench startup, row lo_feedthrough
+       at every corner and sample.
+   * - C2
+     - preamp_loop measured only the differential loop. The common-mode
+       loop was never broken.
+     - Serious
+     - Both loops are broken in turn by double injection, and the worse
+       margin is the figure.
+     - Row preamp_stability at every corner.
+   * - C3
+     - The replica drain sat at its gate voltage while the pair's drains
+       sit at the supply, so the pair drew 1.05 to 2.07 mA over the corners.
+       One 2.5 um device carried the replica's mismatch.
+     - Serious
+     - Replica drain held near the supply, replica at a larger scale, and a
+       current that holds gm over temperature.
+     - Bench upconvert at every corner, pair current printed by the system
+       bench at every corner and sample.
+   * - C4
+     - The drain peak is 1.94 V at tt, above the 1.8 V rating of nfet_01v8.
+     - Moderate
+     - The system bench prints the peak drain-source voltage of M1, M2 and
+       M3 at every corner and sample, to be stated in the datasheet.
+     - Bench system (vds_pair_peak_v, vds_tail_peak_v).
+   * - C5
+     - The sense bench stepped the code during start-up, so its figure
+       included drift.
+     - Moderate
+     - The code steps only after start-up, and the up and down steps are
+       printed apart.
+     - Bench sense at every corner.
+   * - C6
+     - signoff run took 776 s and each system run 325 to 362 s.
+     - Moderate
+     - CI is kept within 30 minutes on 8 cores, and planted faults aim at
+       short benches.
+     - The CI log's run-time table.
+   * - D1
+     - Start-up had no time limit. vref and nb took over 100 ns and 1 us.
+     - Serious
+     - Every bias node settles within 80 ns of the supply.
+     - Bench startup at every corner.
+   * - D2
+     - The DAC's smaller half-span is exactly 13.5 mV at ff_cold.
+     - Serious
+     - The unit is sized at the res-low corner for 14.5 mV.
+     - Bench dac at every corner.
+   * - D3
+     - The settling row was ambiguous about its final value and tolerance.
+     - Serious
+     - The locked row now holds the code for 20 cycles and takes the final
+       value over the last two. The slot's own 1/64 in five cycles is a row
+       of the project's own.
+     - Bench sense_settle (settle_cycles, slot_settle_cycles).
+   * - D4
+     - Nothing capped the gain at ff_cold, where the PSD row binds.
+     - Serious
+     - Gain window of -10 dB at ss_hot to -4 dB at ff_cold, with a bias
+       that holds gm rather than current.
+     - Bench upconvert at every corner.
+   * - D5
+     - The preamplifier's common-mode loop has about 38 deg at tt.
+     - Serious
+     - A capacitor across each common-mode sense resistor.
+     - Row preamp_stability at every corner.
+   * - E1
+     - An nb follower whose gate is charged from the 2.5 uA reference
+       slews about 1.55 V in about 90 ns, so nb settles at 130 to 150 ns.
+     - Serious
+     - The nb driver starts from above or has a charge path driven by the
+       supply ramp.
+     - Bench startup at every corner.
+   * - E2
+     - A follower stacked under the supply leaves the reference source
+       about 20 mV at ss_cold.
+     - Moderate
+     - nb is driven without stacking the reference drain under the follower.
+     - Bench startup and bench bias_loop at ss_cold.
+   * - E3
+     - A one-stage OTA cannot hold the replica drain 0.2 V under the supply.
+     - Moderate
+     - A stage whose input range reaches the supply, or a replica loop of
+       another form.
+     - Bench upconvert at ss_cold.
+   * - E4
+     - An OTA compensated by the vcm MIM alone cannot both slew vcm in 30 ns
+       and keep 60 deg.
+     - Serious
+     - A start-up path slews vcm and the loop trims the rest, or a lower
+       drain resistance on the replica.
+     - Benches startup and bias_loop at every corner.
+   * - E5
+     - A 1/10 replica moves the pair current by 4.1% (tt) and 5.2% (cold),
+       one sigma.
+     - Moderate
+     - A 1/4 replica, 2.6% and 3.3%.
+     - Bench upconvert and the system bench's pair current over the
+       mismatch samples.
+   * - E6
+     - A temperature term made with res_high_po moves the wrong way with the
+       resistor corner at ss_hot and ff_cold.
+     - Moderate
+     - The term is sized at the resistor corners, or made without the
+       resistor.
+     - Bench upconvert at ss_hot and ff_cold.
+   * - E7
+     - The new bias loops had no stability or start-up runs.
+     - Moderate
+     - Broken-loop margin and start-up runs for each new loop.
+     - Benches bias_loop and startup at every corner.
+   * - E8
+     - The vref time constant left out the filter's charge path, and vref
+       is common mode.
+     - Minor
+     - vref's settling is judged on sp - sn.
+     - Bench startup.
+   * - E9
+     - The preamplifier settles to about 77% in its amplify cycle.
+     - Minor
+     - The chain is budgeted at the settled gain, or the pair current is
+       raised.
+     - Benches decide and chain at every corner.
+
