@@ -8,7 +8,7 @@ COSIM_LIB := $(COSIM_DIR)/cal_search.so
 CONFIG    := signoff/caeltone.toml
 PYTHON    ?= python3
 
-.PHONY: all setup cosim test check system runtimes clean
+.PHONY: all setup cosim test check system runtimes crossings clean
 
 all: cosim
 
@@ -56,6 +56,34 @@ system: all
 
 runtimes:
 	$(PYTHON) -B scripts/runtimes.py build/signoff/caeltone
+
+# ============================================================================
+# Crossings, outside CI
+# ============================================================================
+
+# Each block's shortest bench at the crossing corners. The tables, misses
+# included, are collected in doc/crossings.md.
+CROSS_CONFIG  := crossings/crossings.toml
+CROSS_CORNERS := ff_hot_low,ss_cold_plow,ff_cold_phigh,tt_hot
+CROSS_BENCHES := upconvert startup dac sense preamp_loop decide
+
+crossings: all
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	{ echo "# Crossing runs"; echo; \
+	  echo "Written by make crossings on $$(date +%F). Each block's shortest bench"; \
+	  echo "was run on the schematic with nominal devices by"; \
+	  echo "signoff sim $(CROSS_CONFIG) BENCH --corner $(CROSS_CORNERS) --samples 0."; \
+	  echo; } > doc/crossings.md
+	for bench in $(CROSS_BENCHES); do \
+	  signoff sim $(CROSS_CONFIG) $$bench --corner $(CROSS_CORNERS) --samples 0 \
+	    --out build/crossings/$$bench > build/crossings/$$bench.log 2>&1; \
+	  status=$$?; \
+	  { echo "## $$bench"; echo; echo "signoff sim exit status $$status."; echo; \
+	    cat build/crossings/$$bench/spec/table.md 2>/dev/null \
+	      || echo "No table was written. The log is build/crossings/$$bench.log."; \
+	    echo; } >> doc/crossings.md; \
+	done
 
 clean:
 	rm -rf $(COSIM_DIR)
