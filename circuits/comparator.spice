@@ -15,7 +15,8 @@ xik2 clkb  strobe vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4    ad=1.16 as=1.16 
 * StrongARM latch
 * ============================================================================
 
-* PMOS pair, because the preamp output sits near 0.7 V at ss_cold
+* PMOS pair, because the preamp outputs settle between 0.26 V (ss_cold) and
+* 0.70 V (ff_cold), below the threshold of an NMOS pair at ss_cold
 xmt   tail  clkb  vdd   vdd  sky130_fd_pr__pfet_01v8 l=0.15 w=8    ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * 18 um2 a side for an offset sigma near 2 mV

@@ -2,7 +2,7 @@
 * preamp.spice      Auto-zeroed PMOS-input sense preamplifier
 * ----------------------------------------------------------------------------
 
-.subckt preamp sp sn az en op on nb vdd vss
+.subckt preamp_core sp sn az en op on nb vdd vss gp gn hp hn cm tailgate
 
 * ============================================================================
 * Phase generation
@@ -33,24 +33,26 @@ xie4 amp   park  norm  vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.68 ad=0.49 as=0.49
 * enable
 xin1 enb   en    vss   vss  sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xin2 enb   en    vdd   vdd  sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xme  top   enb   vdd   vdd  sky130_fd_pr__pfet_01v8 l=0.15 w=8    ad=2.32 as=2.32 pd=16.58 ps=16.58
+xme  top   enb   vdd   vdd  sky130_fd_pr__pfet_01v8 l=0.15 w=32   ad=9.28  as=9.28  pd=64.58 ps=64.58
 
-* The tail gate is the output common mode, so the tail holds it one tail
-* gate-source drop below vdd. At five times the pair's current density the
-* tail keeps about 0.16 V and the loads 0.26 V at ss_cold.
-xmt  tail  cm    top   vdd  sky130_fd_pr__pfet_01v8 l=0.5  w=8    ad=2.32 as=2.32 pd=16.58 ps=16.58
+* The tail gate is the output common mode, so the outputs sit one tail
+* gate-source drop below vdd (0.55 V at tt, 0.26 V at ss_cold). The tail
+* works in triode, which holds the common-mode loop gain near 1.1.
+xmt  tail  tailgate top vdd sky130_fd_pr__pfet_01v8 l=0.5  w=32   ad=9.28  as=9.28  pd=64.58 ps=64.58
 
-* input pair near weak inversion for gm/Id near 15, its offset is stored
-xmip on    gp    tail  tail sky130_fd_pr__pfet_01v8 l=0.5  w=20   ad=5.8  as=5.8  pd=40.58 ps=40.58
-xmin op    gn    tail  tail sky130_fd_pr__pfet_01v8 l=0.5  w=20   ad=5.8  as=5.8  pd=40.58 ps=40.58
+* pair, gm near 0.6 mS a side at tt, its offset is stored
+xmip on    gp    tail  tail sky130_fd_pr__pfet_01v8 l=0.5  w=36   ad=10.44 as=10.44 pd=72.58 ps=72.58
+xmin op    gn    tail  tail sky130_fd_pr__pfet_01v8 l=0.5  w=36   ad=10.44 as=10.44 pd=72.58 ps=72.58
 
-* loads, 12.5 uA each mirrored from nb
-xmlp on    nb    vss   vss  sky130_fd_pr__nfet_01v8 l=4    w=10   ad=2.9  as=2.9  pd=20.58 ps=20.58
-xmln op    nb    vss   vss  sky130_fd_pr__nfet_01v8 l=4    w=10   ad=2.9  as=2.9  pd=20.58 ps=20.58
+* Loads near 50 uA each, mirrored from nb at L = 2 (about 2.5 uA/um), which
+* keeps their gate area on nb at the 80 um2 of the first 12.5 uA loads.
+xmlp on    nb    vss   vss  sky130_fd_pr__nfet_01v8 l=2    w=20   ad=5.8   as=5.8   pd=40.58 ps=40.58
+xmln op    nb    vss   vss  sky130_fd_pr__nfet_01v8 l=2    w=20   ad=5.8   as=5.8   pd=40.58 ps=40.58
 
-* common-mode sense, 300 kohm a side sets the loop gain near 40
-xrcp op    cm    vss sky130_fd_pr__res_high_po w=0.35 l=300
-xrcn on    cm    vss sky130_fd_pr__res_high_po w=0.35 l=300
+* Common-mode sense. 110 kohm a side sets the output resistance, so the gain
+* near 30 and a time constant near 5 ns into the comparator.
+xrcp op    cm    vss sky130_fd_pr__res_high_po w=0.35 l=110
+xrcn on    cm    vss sky130_fd_pr__res_high_po w=0.35 l=110
 
 * ============================================================================
 * Offset storage
@@ -61,8 +63,8 @@ xcsp platep gp   sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xcsn platen gn   sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * hold switches close each gate onto its own drain while az is high
-xmhp gp    hold  on    vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xmhn gn    hold  op    vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmhp hp    hold  on    vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmhn hn    hold  op    vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * plates sit on vr while auto-zeroing, then move to the inputs
 xmvp platep park vr    vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -70,10 +72,12 @@ xmvn platen park vr    vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.24 as=0.24
 xmsp platep amp  sp    vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xmsn platen amp  sn    vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-* vr follows the input common mode through 500 kohm a side, so the plates
-* take no common-mode step when they move to sp and sn
-xrvp sp    vr    vss sky130_fd_pr__res_high_po w=0.35 l=501
-xrvn sn    vr    vss sky130_fd_pr__res_high_po w=0.35 l=501
+* vr follows the input common mode, so the plates take no common-mode step
+* when they move to sp and sn. 50 kohm a side with the 2 pF of the plates
+* settles vr within 250 ns of the supply. At 500 kohm vr was still 0.2 V low
+* at the first strobe, and the step pushed the pair off at ss_cold.
+xrvp sp    vr    vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrvn sn    vr    vss sky130_fd_pr__res_high_po w=0.35 l=50
 
 * ============================================================================
 * Wire loads
@@ -87,5 +91,17 @@ cwpp   platep vss 30f
 cwpn   platen vss 30f
 cwtail tail   vss 5f
 cwcm   cm     vss 5f
+cwtg   tailgate vss 2f
 
+.ends preamp_core
+
+* ============================================================================
+* Cell
+* ============================================================================
+
+* The core brings out both sides of the differential break (hold switch to
+* pair gate) and of the common-mode break (sense junction to tail gate) for
+* the loop-gain testbench. The cell joins them.
+.subckt preamp sp sn az en op on nb vdd vss
+xcore sp sn az en op on nb vdd vss gp gn gp gn cm cm preamp_core
 .ends preamp
