@@ -17,59 +17,150 @@ xrbn bbn gn vss sky130_fd_pr__res_high_po w=1 l=11
 * Binary units
 * ============================================================================
 
-* a unit is one 0.42/16 finger off the W/L = 2/4 nb diode, about 130 nA, so
-* one LSB moves gp by about 0.5 mV through 4 kohm. Every bit is built of the
-* same finger, because scaling the finger width left a 2 LSB step at mid-code.
+* A unit is one 0.42/15 finger off nb, about 140 nA at tt, so one LSB moves
+* gp by about 0.55 mV through the gate resistor. Every unit is an instance of
+* its own. The kit's corner models shift a device by its total width, so
+* fingers grouped with nf would carry a different current per finger in each
+* bit and leave a step at the major carry.
 
-* bit 5
-xmsk5 n5   nb   vss vss sky130_fd_pr__nfet_01v8 l=16   w=13.44 nf=32 ad=2.01 as=2.01 pd=23.43 ps=23.43
-xmon5 gp   d5   n5  vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmof5 vdd  d5b  n5  vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmip5 d5b d5   vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmin5 d5b d5   vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* bit 5, 32 units
+xmu5_0  n5  nb   vss vss sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmu5_1  n5  nb   vss vss sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmu5_2  n5  nb   vss vss sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmu5_3  n5  nb   vss vss sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmu5_4  n5  nb   vss vss sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmu5_5  n5  nb   vss vss sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmu5_6  n5  nb   vss vss sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmu5_7  n5  nb   vss vss sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmu5_8  n5  nb   vss vss sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmu5_9  n5  nb   vss vss sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmu5_10 n5  nb   vss vss sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmu5_11 n5  nb   vss vss sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmu5_12 n5  nb   vss vss sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmu5_13 n5  nb   vss vss sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmu5_14 n5  nb   vss vss sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmu5_15 n5  nb   vss vss sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmu5_16 n5  nb   vss vss sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmu5_17 n5  nb   vss vss sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmu5_18 n5  nb   vss vss sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmu5_19 n5  nb   vss vss sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmu5_20 n5  nb   vss vss sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmu5_21 n5  nb   vss vss sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmu5_22 n5  nb   vss vss sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmu5_23 n5  nb   vss vss sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmu5_24 n5  nb   vss vss sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmu5_25 n5  nb   vss vss sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmu5_26 n5  nb   vss vss sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmu5_27 n5  nb   vss vss sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmu5_28 n5  nb   vss vss sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmu5_29 n5  nb   vss vss sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmu5_30 n5  nb   vss vss sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmu5_31 n5  nb   vss vss sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmon5   gp  d5   n5  vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmof5   vdd d5b  n5  vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmip5   d5b d5  vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xmin5   d5b d5  vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* bit 4
-xmsk4 n4   nb   vss vss sky130_fd_pr__nfet_01v8 l=16   w=6.72 nf=16 ad=1.04 as=1.04 pd=12.07 ps=12.07
-xmon4 gp   d4   n4  vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmof4 vdd  d4b  n4  vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmip4 d4b d4   vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmin4 d4b d4   vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* bit 4, 16 units
+xmu4_0  n4  nb   vss vss sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmu4_1  n4  nb   vss vss sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmu4_2  n4  nb   vss vss sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmu4_3  n4  nb   vss vss sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmu4_4  n4  nb   vss vss sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmu4_5  n4  nb   vss vss sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmu4_6  n4  nb   vss vss sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmu4_7  n4  nb   vss vss sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmu4_8  n4  nb   vss vss sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmu4_9  n4  nb   vss vss sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmu4_10 n4  nb   vss vss sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmu4_11 n4  nb   vss vss sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmu4_12 n4  nb   vss vss sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmu4_13 n4  nb   vss vss sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmu4_14 n4  nb   vss vss sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmu4_15 n4  nb   vss vss sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmon4   gp  d4   n4  vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmof4   vdd d4b  n4  vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmip4   d4b d4  vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xmin4   d4b d4  vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* bit 3
-xmsk3 n3   nb   vss vss sky130_fd_pr__nfet_01v8 l=16   w=3.36 nf=8 ad=0.548 as=0.548 pd=6.39 ps=6.39
-xmon3 gp   d3   n3  vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmof3 vdd  d3b  n3  vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmip3 d3b d3   vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmin3 d3b d3   vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* bit 3, 8 units
+xmu3_0  n3  nb   vss vss sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmu3_1  n3  nb   vss vss sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmu3_2  n3  nb   vss vss sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmu3_3  n3  nb   vss vss sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmu3_4  n3  nb   vss vss sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmu3_5  n3  nb   vss vss sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmu3_6  n3  nb   vss vss sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmu3_7  n3  nb   vss vss sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmon3   gp  d3   n3  vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmof3   vdd d3b  n3  vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmip3   d3b d3  vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xmin3   d3b d3  vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* bit 2
-xmsk2 n2   nb   vss vss sky130_fd_pr__nfet_01v8 l=16   w=1.68 nf=4 ad=0.304 as=0.304 pd=3.55 ps=3.55
-xmon2 gp   d2   n2  vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmof2 vdd  d2b  n2  vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmip2 d2b d2   vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmin2 d2b d2   vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* bit 2, 4 units
+xmu2_0  n2  nb   vss vss sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmu2_1  n2  nb   vss vss sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmu2_2  n2  nb   vss vss sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmu2_3  n2  nb   vss vss sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmon2   gp  d2   n2  vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmof2   vdd d2b  n2  vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmip2   d2b d2  vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xmin2   d2b d2  vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* bit 1
-xmsk1 n1   nb   vss vss sky130_fd_pr__nfet_01v8 l=16   w=0.84 nf=2 ad=0.183 as=0.183 pd=2.13 ps=2.13
-xmon1 gp   d1   n1  vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmof1 vdd  d1b  n1  vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmip1 d1b d1   vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmin1 d1b d1   vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* bit 1, 2 units
+xmu1_0  n1  nb   vss vss sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmu1_1  n1  nb   vss vss sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmon1   gp  d1   n1  vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmof1   vdd d1b  n1  vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmip1   d1b d1  vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xmin1   d1b d1  vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* bit 0
-xmsk0 n0   nb   vss vss sky130_fd_pr__nfet_01v8 l=16   w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmon0 gp   d0   n0  vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmof0 vdd  d0b  n0  vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmip0 d0b d0   vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmin0 d0b d0   vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* bit 0, 1 unit
+xmu0_0  n0  nb   vss vss sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmon0   gp  d0   n0  vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmof0   vdd d0b  n0  vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmip0   d0b d0  vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xmin0   d0b d0  vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ============================================================================
 * Reference on gn
 * ============================================================================
 
-* 32 fixed units, so both gates drop alike at mid-code and the replica can copy it
-xmskr nr   nb   vss vss sky130_fd_pr__nfet_01v8 l=16   w=13.44 nf=32 ad=2.01 as=2.01 pd=23.43 ps=23.43
-xmonr gn   vdd  nr  vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* 32 fixed units, so both gates drop alike at mid-code and the replica can
+* copy it
+xmur_0   nr  nb   vss vss sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmur_1   nr  nb   vss vss sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmur_2   nr  nb   vss vss sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmur_3   nr  nb   vss vss sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmur_4   nr  nb   vss vss sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmur_5   nr  nb   vss vss sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmur_6   nr  nb   vss vss sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmur_7   nr  nb   vss vss sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmur_8   nr  nb   vss vss sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmur_9   nr  nb   vss vss sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmur_10  nr  nb   vss vss sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmur_11  nr  nb   vss vss sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmur_12  nr  nb   vss vss sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmur_13  nr  nb   vss vss sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmur_14  nr  nb   vss vss sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmur_15  nr  nb   vss vss sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmur_16  nr  nb   vss vss sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmur_17  nr  nb   vss vss sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmur_18  nr  nb   vss vss sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmur_19  nr  nb   vss vss sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmur_20  nr  nb   vss vss sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmur_21  nr  nb   vss vss sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmur_22  nr  nb   vss vss sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmur_23  nr  nb   vss vss sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmur_24  nr  nb   vss vss sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmur_25  nr  nb   vss vss sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmur_26  nr  nb   vss vss sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmur_27  nr  nb   vss vss sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmur_28  nr  nb   vss vss sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmur_29  nr  nb   vss vss sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmur_30  nr  nb   vss vss sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmur_31  nr  nb   vss vss sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmonr    gn  vdd  nr  vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * wire loads
 cwgp gp vss 5f

@@ -1,0 +1,156 @@
+* startup: settling of the bias nodes and gates after a supply ramp
+* ----------------------------------------------------------------------------
+* startup.sp      Start-up of the whole circuit, code held at 48
+* ----------------------------------------------------------------------------
+
+.include package.spice
+.include ../circuits/caeltone.spice
+
+.param flo    = 4e9
+.param tramp  = 10n
+.param tstop  = 400n
+
+* ============================================================================
+* Supplies and references
+* ============================================================================
+
+vdd  vdd  0 pwl(0 0 {tramp} {vdd})
+vpkg vpkg 0 pwl(0 0 {tramp} {vdd})
+iref 0 iref 20u
+rref iref 0 1meg
+
+* ============================================================================
+* Stimulus
+* ============================================================================
+
+vlo  los 0 pulse(0 {vdd} 0 25p 25p {0.5/flo-25p} {1/flo})
+rlo  los lo 50
+
+* baseband idle at vcm
+bbp  bbps 0 v = v(vcm)
+bbn  bbns 0 v = v(vcm)
+rbp  bbps bbp 50
+rbn  bbns bbn 50
+
+* code 48, sense path on and auto-zeroing, comparator in reset
+xtie  0    0 vdd vdd one zero sky130_fd_sc_hd__conb_1
+xb5   one  0 0 vdd vdd d5       sky130_fd_sc_hd__buf_2
+xb4   one  0 0 vdd vdd d4       sky130_fd_sc_hd__buf_2
+xb3   zero 0 0 vdd vdd d3       sky130_fd_sc_hd__buf_2
+xb2   zero 0 0 vdd vdd d2       sky130_fd_sc_hd__buf_2
+xb1   zero 0 0 vdd vdd d1       sky130_fd_sc_hd__buf_2
+xb0   zero 0 0 vdd vdd d0       sky130_fd_sc_hd__buf_2
+xbse  one  0 0 vdd vdd sense_en sky130_fd_sc_hd__buf_2
+xbaz  one  0 0 vdd vdd az       sky130_fd_sc_hd__buf_2
+xbst  zero 0 0 vdd vdd strobe   sky130_fd_sc_hd__buf_2
+
+* wire loads
+cwd5  d5       0 10f
+cwd4  d4       0 10f
+cwd3  d3       0 10f
+cwd2  d2       0 10f
+cwd1  d1       0 10f
+cwd0  d0       0 10f
+cwse  sense_en 0 10f
+cwaz  az       0 10f
+cwst  strobe   0 10f
+cwcm  cmp      0 5f
+
+* ============================================================================
+* Device and package
+* ============================================================================
+
+xdut vdd 0 lo bbp bbn outp outn iref vcm d5 d4 d3 d2 d1 d0
++ sense_en az strobe cmp caeltone
+
+xpadp outp pad
+xpadn outn pad
+xchp  vpkg outp bondwire
+xchn  vpkg outn bondwire
+xwp   outp antp bondwire
+xwn   outn antn bondwire
+xant  antp antn antenna
+
+* ============================================================================
+* Run
+* ============================================================================
+
+.options num_threads=1
+.tran 0.5p {tstop} 0 5p
+.save v(vdd) v(xdut.nb) v(vcm) v(iref) v(xdut.xsense.vref) v(xdut.gp) v(xdut.gn)
++ v(xdut.sp) v(xdut.sn)
+
+* Every node is judged at the start of each LO period, which is a transient
+* breakpoint, so the 4 GHz ripple is seen at one phase only. The final value
+* is the mean of those samples over the last 20 ns, and a settling time is
+* the last sample out of tolerance less the end of the supply ramp.
+.control
+run
+
+let samples = length(time)
+let tlast   = time[samples-1]
+let vfinal  = v(vdd)[samples-1]
+let tsupply = vecmax((v(vdd) lt 0.999*vfinal)*time)
+let phase   = time/250p - floor(time/250p + 0.5)
+let strobe  = abs(phase) lt 1e-4
+let tail    = strobe and (time ge tlast - 20n)
+let ntail   = mean(tail)*samples
+echo "strobe_samples = $&ntail"
+
+let gate  = v(xdut.gp) - v(xdut.gn)
+let sense = v(xdut.sp) - v(xdut.sn)
+
+let final = mean(v(xdut.nb)*tail)/mean(tail)
+let out   = strobe and (abs(v(xdut.nb) - final) gt 1m)
+let late  = 1e9*(vecmax(out*time) - tsupply)
+let nb_settle_ns = late*(late gt 0) + 0
+let final = mean(v(vcm)*tail)/mean(tail)
+let out   = strobe and (abs(v(vcm) - final) gt 1m)
+let late  = 1e9*(vecmax(out*time) - tsupply)
+let vcm_settle_ns = late*(late gt 0) + 0
+let final = mean(v(xdut.xsense.vref)*tail)/mean(tail)
+let out   = strobe and (abs(v(xdut.xsense.vref) - final) gt 1m)
+let late  = 1e9*(vecmax(out*time) - tsupply)
+let vref_settle_ns = late*(late gt 0) + 0
+let final = mean(gate*tail)/mean(tail)
+let out   = strobe and (abs(gate - final) gt 0.12m)
+let late  = 1e9*(vecmax(out*time) - tsupply)
+let gate_settle_ns = late*(late gt 0) + 0
+let gate_final_mv = 1000*final
+
+* follower gate of the nb buffer and the sensed level, for reference
+let final = mean(v(iref)*tail)/mean(tail)
+let out   = strobe and (abs(v(iref) - final) gt 1m)
+let late  = 1e9*(vecmax(out*time) - tsupply)
+let iref_settle_ns = late*(late gt 0) + 0
+let final = mean(sense*tail)/mean(tail)
+let out   = strobe and (abs(sense - final) gt 0.12m)
+let late  = 1e9*(vecmax(out*time) - tsupply)
+let sense_settle_ns = late*(late gt 0) + 0
+
+let startup_worst_ns = nb_settle_ns
+if vcm_settle_ns > startup_worst_ns
+  let startup_worst_ns = vcm_settle_ns
+end
+if vref_settle_ns > startup_worst_ns
+  let startup_worst_ns = vref_settle_ns
+end
+if gate_settle_ns > startup_worst_ns
+  let startup_worst_ns = gate_settle_ns
+end
+
+* too few strobe samples means the phase test failed, so nothing is judged
+if ntail < 60
+  let startup_worst_ns = 1000
+end
+
+echo "nb_settle_ns = $&nb_settle_ns"
+echo "vcm_settle_ns = $&vcm_settle_ns"
+echo "vref_settle_ns = $&vref_settle_ns"
+echo "gate_settle_ns = $&gate_settle_ns"
+echo "gate_final_mv = $&gate_final_mv"
+echo "iref_settle_ns = $&iref_settle_ns"
+echo "sense_settle_ns = $&sense_settle_ns"
+echo "startup_worst_ns = $&startup_worst_ns"
+.endc
+.end
