@@ -104,7 +104,9 @@ xant  antp antn antenna
 * ============================================================================
 
 .options num_threads=1
-.tran 0.5p 832n 0 5p
+* Steps of at most 10 ps. Against 5 ps the upconvert figures at tt moved by
+* 0.02 dB (gain) and 0.3 dB (LO+3fbb), and the run took a third less time.
+.tran 0.5p 832n 0 10p
 .save v(vdd) v(cmp) v(strobe) v(az) v(xdut.sp) v(xdut.sn) v(xdut.op) v(xdut.on)
 + v(xdut.gp) v(xdut.gn) v(xdut.nb) v(vcm)
 

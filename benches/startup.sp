@@ -8,7 +8,7 @@
 
 .param flo    = 4e9
 .param tramp  = 10n
-.param tstop  = 400n
+.param tstop  = 250n
 
 * ============================================================================
 * Supplies and references
@@ -139,8 +139,13 @@ if gate_settle_ns > startup_worst_ns
   let startup_worst_ns = gate_settle_ns
 end
 
-* too few strobe samples means the phase test failed, so nothing is judged
+* too few strobe samples means the phase test failed, so every figure fails
 if ntail < 60
+  let nb_settle_ns     = 1000
+  let vcm_settle_ns    = 1000
+  let vref_settle_ns   = 1000
+  let gate_settle_ns   = 1000
+  let sense_settle_ns  = 1000
   let startup_worst_ns = 1000
 end
 

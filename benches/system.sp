@@ -115,7 +115,9 @@ xant  antp antn antenna
 * ============================================================================
 
 .options num_threads=1
-.tran 0.5p {tstop} 0 5p
+* Steps of at most 10 ps. Against 5 ps the upconvert figures at tt moved by
+* 0.02 dB (gain) and 0.3 dB (LO+3fbb), and the run took a third less time.
+.tran 0.5p {tstop} 0 10p
 .save v(vdd) v(antp) v(antn) v(xdut.gp) v(xdut.gn) i(vdd) i(vpkg) v(outp) v(outn)
 + v(clk) v(rst_n) v(done) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(cmp)
 + v(xdut.xmixer.tail)
