@@ -152,3 +152,65 @@ A chain bench holds the DAC one LSB and sixteen LSB either side of
 balance, runs the sense, preamplifier and comparator through the search's
 own az and strobe timing for one slot each, and prints the number of wrong
 decisions. It runs at every corner as a row of the project's own.
+
+6. As built
+-----------
+
+The blocks were then designed on the schematic. The following table gives
+where the built circuit departs from the changes above, and why.
+
+.. list-table:: Departures from the changed plan
+   :header-rows: 1
+
+   * - Item
+     - Built
+     - Reason
+   * - nb driver
+     - The bench reference flows into the drain of a W/L = 16/4 reference
+       device whose gate is nb, and a native follower (nfet_03v3_nvt) drives
+       nb from that drain. A diode holds the drain near its final level
+       while the supply ramps. Compensation is a MIM on the drain.
+     - An nfet_01v8 follower needs about 1.56 V at the drain at ss_cold.
+       The native device keeps the drain within about 0.1 V of nb.
+   * - Replica loop
+     - A pfet_01v8_lvt common-gate stage at L = 1 holds the replica drain
+       about 0.17 V under the supply and drives vcm. The replica current is
+       set by a ratio of equal res_high_po units, so the resistor corner
+       cancels.
+     - pfet_01v8 has a threshold near 1 V at L of 0.5 um and more, which
+       leaves no room under the supply.
+   * - Replica scale and temperature
+     - One 25 um pair device (1/4 of a pair side) at about 110 uA, so
+       about 0.4 of the pair's current density. The switch copy under it is
+       1/32 of the tail switch.
+     - Every dV/R temperature term tried gave the same current at ss_hot
+       and ff_cold within 4%, because the resistor corner cancels the
+       temperature gain. The small switch copy drops more where the switch
+       is weak (slow, hot, low supply) and raises the pair's gate drive
+       there, and it does not follow the resistor corner.
+   * - DAC
+     - Every unit is a single-finger instance, 0.42/15. The LSB is about
+       0.54 mV at every corner and the smaller half-span 16.7 to 16.9 mV.
+     - The kit's corner models shift a device by its total width, so
+       grouped fingers left a corner-dependent step at the major carry.
+   * - Preamplifier
+     - About 50 uA a side (four times the first cut), loads at L = 2 on nb,
+       common-mode sense of 110 kohm a side and no capacitor across it,
+       plate reference through 50 kohm a side.
+     - The common-mode loop gain is about 1.1, because the tail works in
+       triode, so it has over 160 deg of margin without a capacitor. The
+       higher current settles the amplify cycle to 96 to 99%.
+   * - Comparator
+     - The PMOS StrongARM stays.
+     - With nb on its definition the preamplifier's outputs settle at
+       0.26 V (ss_cold) to 0.67 V (ff_cold), below an NMOS pair's
+       threshold. The first cut's 1.0 V came from nb still charging.
+   * - Sense phase
+     - The phase read at the switch side is -2.3 deg at ss_hot, -0.6 deg at
+       ss_cold, 7.3 deg at tt and 14.7 deg at ff_cold.
+     - It lies near 0 deg rather than the estimated 28 deg, just outside
+       the 0 to 60 deg window at the slow corners. The sign keeps nearly 90
+       deg of margin, so the coupling was not changed.
+
+These departures were made during design and have not had a review of their
+own.

@@ -41,28 +41,46 @@ driver must centre its outputs on vcm, which the replica bias sets.
 
 ## 2. Results
 
-The table below gives every row of the specification with its best figure so
-far. Figures come from the schematic, with estimated wire loads, and were
-made by `signoff sim signoff/caeltone.toml BENCH --corner tt` on 2026-12-22
-(the system bench with `--samples 0`). CI runs every row at every corner, and
-rows not met stand in `signoff/pending` with their reason.
+The table below gives every row with its worst figure so far, all from the
+schematic with estimated wire loads. The system and upconvert figures come
+from one `signoff run signoff/caeltone.toml` on 2026-12-22, whose system bench
+had finished the four corners and four of the twelve mismatch samples (tt 1
+to 3, ss_cold 1) when it was stopped. The block figures come from
+`signoff sim signoff/caeltone.toml BENCH --corner C --samples 0` at each of
+the four corners on 2026-12-22. The CI log holds the whole table of the last
+run (`build/signoff/caeltone/spec/table.md`). Rows not met stand in
+`signoff/pending` with their reason.
 
-| Row | Limit | Figure | Corner | Source |
+| Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
-| main_typical (system gain) | at least -12 dB | -6.85 dB | tt | schematic |
-| conversion_gain (upconvert) | at least -12 dB | -7.45 dB | tt | schematic |
-| lo_feedthrough | at most -25 dBc | -13.7 dBc, not met (search settled at code 15) | tt, nominal | schematic |
-| lo_feedthrough_precal | printed | -64.0 dBc | tt, nominal | schematic |
-| calibration_cycles | at most 48 | 45 | tt | schematic |
-| lo_plus_3fbb | at most -30 dBc | -52.2 dBc | tt | schematic |
-| supply_current | at most 3 mA | 1.34 mA (pair 1.28 mA) | tt | schematic |
-| preamp_stability | at least 60 deg | 107 deg | tt | schematic |
-| sense_per_lsb (own) | at least 0.3 mV | 0.748 mV | tt | schematic |
-| gate_dc_ratio (own) | at least 0.95 | 1.00 | tt | schematic |
-| psd_peak | at most -41 dBm/MHz | not built | | model |
+| main_typical, main (system gain) | at least -12 dB | -9.10 dB | ss_hot | schematic |
+| conversion_gain (upconvert) | at least -12 dB | -9.13 dB (-4.67 dB at ff_cold) | ss_hot | schematic |
+| lo_feedthrough | at most -25 dBc | -38.98 dBc | ss_hot | schematic |
+| lo_feedthrough_precal (printed) | | -25.9 dBc | ss_cold sample 1 | schematic |
+| calibration_cycles | at most 48 | 45 | every corner | schematic |
+| lo_plus_3fbb | at most -30 dBc | -45.1 dBc | ff_cold | schematic |
+| supply_current | at most 3 mA | 1.43 mA | tt | schematic |
+| preamp_stability | at least 60 deg | 101.4 deg | ss_hot | schematic |
+| chain_decisions (own) | 0 wrong | 0 | tt | schematic |
+| preamp_decisions (own) | 0 wrong | 0 | every corner | schematic |
+| preamp_start_up (own) | at most 100 ns | 83 ns | ss_hot | schematic |
+| start_up_nb, _vcm, _gates, _sense (own) | at most 80 ns | 33, 50, 49, 71 ns | ss_hot | schematic |
+| bias_nb_stability, bias_vcm_stability (own) | at least 60 deg | 66.3, 72.7 deg | ff_cold | schematic |
+| dac_span_schematic (own) | at least 13.5 mV | 16.65 mV | ff_cold | schematic |
+| sense_per_lsb (own) | at least 0.3 mV | 0.39 mV | ss_hot | schematic |
+| sense_settling_schematic (own) | at most 8 cycles | 2.52 | ss_hot | schematic |
+| sense_slot_settling (own) | at most 5 cycles | 2.91 | ss_hot | schematic |
+| gate_dc_ratio (own) | at least 0.95 | 1.00 | tt, ff_cold | schematic |
+| psd_peak, model_agreement | | not built | | model |
 | logic and flow rows | | not built | | |
 
-The drain peak at tt is 1.94 V (system bench).
+The peak drain-source voltage of the pair is 1.89 V at tt, above the 1.8 V
+rating of nfet_01v8, and the system bench prints it at every corner and
+sample (vds_pair_peak_v, vds_tail_peak_v). The sense, sense_settle and start-up
+figures above were read with the sense bench's wait at 990 ns and before the
+last sense change, and the start-up figures for the sense output at ss_cold
+(47 ns) after it. The calibration chain, the bias loops and the start-up are
+described in `doc/architecture.rst`.
 
 ## 3. Running it
 
@@ -97,5 +115,6 @@ corner and prints `signoff/pending`.
 | benches/ | ngspice testbenches, and the locked package model |
 | caeltone/ | spectrum measurement used by the benches' post scripts |
 | signoff/ | configuration, locked limits and the pending list |
+| crossings/ | configuration of the crossing corners, run by `make crossings` outside CI |
 | tests/ | pytest tests of the measurement |
-| doc/ | design review table and notes on design failures |
+| doc/ | plan changes (architecture.rst), design review table and notes on design failures |

@@ -9,5 +9,7 @@ fingers for bit 5). Narrow-width effects made the small fingers carry a
 different current per micron, so the lower five bits together missed bit 5
 by about one LSB.
 
-Every bit is now built of the same 0.42/16 finger, repeated with nf. The
-sense bench at tt reads 0.747 and 0.750 mV for the two steps.
+Every bit was then built of the same 0.42/16 finger, repeated with nf, and
+the sense bench at tt read 0.747 and 0.750 mV for the two steps. The units
+are now single-finger instances, because the corner models shift grouped
+fingers by their total width (see dac_unit_corner_grouping.md).

@@ -9,9 +9,9 @@ which is half of 1/64 of a 16-LSB step.
 
 The testbench now ramps the supply in 10 ns, holds code 32 for a wait given
 by the parameter `twait` at the top of the deck, and only then steps the
-code. The wait is 990 ns (first step at 1.0 us) because the first cut's bias
-took about 960 ns to settle nb at tt, and can shrink to about 100 ns once the bias settles within
-80 ns. The control section finds the step times from the buffered code bits,
+code. The wait was first 990 ns, because the first cut's bias took about
+960 ns to settle nb at tt. With the buffered nb the bias settles within 80 ns
+at every corner (bench startup), so the wait is now 150 ns. The control section finds the step times from the buffered code bits,
 so it needs no edit when the wait changes. Every reading is the sense output
 averaged over the 1 ns (four LO periods) before the strobe time of its slot,
 120 ns after the step.
