@@ -12,7 +12,10 @@ first cut was then reviewed by reading its netlists and by running it (C1 to
 C6), the repairs to the plan were reviewed by reading and hand calculation
 (D1 to D5), and the changed plan in ``doc/architecture.rst`` was reviewed by
 one reviewer who had no part in it and got only the specification and the
-changed plan, by reading and hand calculation (E1 to E9). The table below
+changed plan, by reading and hand calculation (E1 to E9). The departures
+that design made from that plan (section 6 of ``doc/architecture.rst``) were
+reviewed the same way by another reviewer (F1 to F3), after the design and
+without any change made for them yet. The table below
 gives each failing case, its severity, the fix or the reason for none, and
 the test or run that covers it. Rows that name a run at one corner only are
 still open at the other corners in ``signoff/pending``.
@@ -218,4 +221,31 @@ still open at the other corners in ``signoff/pending``.
      - The chain is budgeted at the settled gain, or the pair current is
        raised.
      - Benches decide and chain at every corner.
+   * - F1
+     - The DAC unit current moves with the transistor corner and the span
+       with the resistor corner. The locked corners pair them so they
+       cancel. At ss with passives low (1.62 V, -40 C or 125 C) the smaller
+       half-span is about 12.6 mV against 13.5 mV.
+     - Moderate
+     - Open. Raise the unit current by about 16% (unit L near 13 um), or
+       derive it through a res_high_po copy.
+     - The dac bench at the crossing ss_cold_plow (``make crossings``), not
+       run yet.
+   * - F2
+     - The start-up bench takes its final value over 230 to 250 ns. A run
+       of the same cells to 400 ns at ss_cold read the sense output
+       settling at 121 ns and vref at 343 ns, so start_up_sense passes at
+       ss_cold only because the bench is short.
+     - Moderate
+     - Open. Lengthen the bench to 500 ns, and if ss_cold then fails,
+       precharge the preamplifier's plate reference from a low-impedance
+       tap during reset.
+     - Bench startup at ss_cold with a longer run, not done yet.
+   * - F3
+     - Gain at ff, 1.62 V, 125 C with passives low is estimated at -9.1 to
+       -9.8 dB against the -10 dB floor of the window, before extraction.
+     - Moderate
+     - Open until the crossing is run.
+     - Bench upconvert at the crossing ff_hot_low (``make crossings``), not
+       run yet.
 

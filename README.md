@@ -64,7 +64,8 @@ run (`build/signoff/caeltone/spec/table.md`). Rows not met stand in
 | chain_decisions (own) | 0 wrong | 0 | tt | schematic |
 | preamp_decisions (own) | 0 wrong | 0 | every corner | schematic |
 | preamp_start_up (own) | at most 100 ns | 83 ns | ss_hot | schematic |
-| start_up_nb, _vcm, _gates, _sense (own) | at most 80 ns | 33, 50, 49, 71 ns | ss_hot | schematic |
+| start_up_nb, _vcm, _gates (own) | at most 80 ns | 33, 50, 49 ns | ss_hot | schematic |
+| start_up_sense (own) | at most 80 ns | 47 ns from a 250 ns run, 121 ns from a 400 ns run | ss_cold | schematic |
 | bias_nb_stability, bias_vcm_stability (own) | at least 60 deg | 66.3, 72.7 deg | ff_cold | schematic |
 | dac_span_schematic (own) | at least 13.5 mV | 16.65 mV | ff_cold | schematic |
 | sense_per_lsb (own) | at least 0.3 mV | 0.39 mV | ss_hot | schematic |
@@ -78,8 +79,9 @@ The peak drain-source voltage of the pair is 1.89 V at tt, above the 1.8 V
 rating of nfet_01v8, and the system bench prints it at every corner and
 sample (vds_pair_peak_v, vds_tail_peak_v). The sense, sense_settle and start-up
 figures above were read with the sense bench's wait at 990 ns and before the
-last sense change, and the start-up figures for the sense output at ss_cold
-(47 ns) after it. The calibration chain, the bias loops and the start-up are
+last sense change. The start-up bench runs to 250 ns and takes its final
+value over the last 20 ns, so at ss_cold its sense figure passes only
+because the run is short (finding F2 in `doc/design_review.rst`, open). The calibration chain, the bias loops and the start-up are
 described in `doc/architecture.rst`.
 
 ## 3. Running it
