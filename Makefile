@@ -6,11 +6,13 @@ RTL       := rtl/cal_search.sv rtl/cal_search_cosim.sv
 COSIM_DIR := build/cosim
 COSIM_LIB := $(COSIM_DIR)/cal_search.so
 CONFIG    := signoff/caeltone.toml
+CONFIGS   := $(CONFIG) signoff/mixer.toml signoff/dac.toml signoff/sense.toml
+DRAWN     := mixer dac sense
 PYTHON    ?= python3
 
-.PHONY: all setup cosim test check system runtimes crossings clean
+.PHONY: all setup cosim layout test check system runtimes crossings clean
 
-all: cosim
+all: cosim layout
 
 # ============================================================================
 # Packages
@@ -20,7 +22,7 @@ all: cosim
 setup:
 	DEBIAN_FRONTEND=noninteractive apt-get update -qq
 	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq --no-install-recommends make g++ rsync >/dev/null
-	PIP_NO_CACHE_DIR=1 $(PYTHON) -m pip install -q --disable-pip-version-check numpy scipy pytest matplotlib
+	PIP_NO_CACHE_DIR=1 $(PYTHON) -m pip install -q --disable-pip-version-check numpy scipy pytest matplotlib klayout
 	@for tool in ngspice verilator signoff; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
 	@test -d "$${PDK_ROOT:-/opt/pdk}/sky130A" || { echo "missing kit: sky130A under PDK_ROOT" >&2; exit 1; }
@@ -34,12 +36,21 @@ setup:
 cosim: $(COSIM_LIB)
 
 $(COSIM_LIB): $(RTL)
-	rm -rf $(COSIM_DIR)
+	rm -rf $(COSIM_DIR) build/gds
 	mkdir -p $(COSIM_DIR)
 	cd $(COSIM_DIR) && ngspice vlnggen -- \
 	  --x-initial-edge \
 	  --top-module cal_search_cosim $(abspath $(RTL))
 	mv $(COSIM_DIR)/.so $@
+
+# ============================================================================
+# Layout of the drawn core
+# ============================================================================
+
+# build/gds/CELL.gds for each drawn block, never committed
+layout:
+	mkdir -p build/gds
+	$(PYTHON) -B layout/core.py $(DRAWN)
 
 # ============================================================================
 # Tests and sign-off
@@ -48,14 +59,19 @@ $(COSIM_LIB): $(RTL)
 test:
 	$(PYTHON) -B -m pytest -q
 
+# Every configuration is run, and the check fails if any of them does.
 check: all test
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
 
 system: all
 	signoff sim $(CONFIG) system --corner tt --samples 0
 
 runtimes:
-	$(PYTHON) -B scripts/runtimes.py build/signoff/caeltone
+	@for config in $(CONFIGS); do \
+	  $(PYTHON) -B scripts/runtimes.py build/signoff/$$(basename $$config .toml); done
 
 # ============================================================================
 # Crossings, outside CI
@@ -65,14 +81,15 @@ runtimes:
 # included, are collected in doc/crossings.md.
 CROSS_CONFIG  := crossings/crossings.toml
 CROSS_CORNERS := ff_hot_low,ss_cold_plow,ff_cold_phigh,tt_hot
-CROSS_BENCHES := upconvert startup dac sense preamp_loop decide
+CROSS_BENCHES := upconvert startup bias_loop dac sense sense_settle preamp_loop preamp_start decide
 
 crossings: all
 	rm -rf build/crossings
 	mkdir -p build/crossings
 	{ echo "# Crossing runs"; echo; \
 	  echo "Written by make crossings on $$(date +%F). Each block's shortest bench"; \
-	  echo "was run on the schematic with nominal devices by"; \
+	  echo "was run with nominal devices, mixer, dac and sense extracted from their"; \
+	  echo "layouts and the other blocks on the schematic, by"; \
 	  echo "signoff sim $(CROSS_CONFIG) BENCH --corner $(CROSS_CORNERS) --samples 0."; \
 	  echo; } > doc/crossings.md
 	for bench in $(CROSS_BENCHES); do \
@@ -82,8 +99,10 @@ crossings: all
 	  { echo "## $$bench"; echo; echo "signoff sim exit status $$status."; echo; \
 	    cat build/crossings/$$bench/spec/table.md 2>/dev/null \
 	      || echo "No table was written. The log is build/crossings/$$bench.log."; \
-	    echo; } >> doc/crossings.md; \
+	    echo; echo "Figures printed at each corner:"; echo; echo '```'; \
+	    grep "^$$bench " build/crossings/$$bench.log | fold -w 78 -s; \
+	    echo '```'; echo; } >> doc/crossings.md; \
 	done
 
 clean:
-	rm -rf $(COSIM_DIR)
+	rm -rf $(COSIM_DIR) build/gds

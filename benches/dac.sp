@@ -17,6 +17,7 @@ vdd  vdd  0 pwl(0 0 {tramp} {vdd})
 iref 0 iref 20u
 rref iref 0 1meg
 
+.include ../circuits/bias.spice
 xbias iref vcm nb vdd 0 bias
 
 * ============================================================================

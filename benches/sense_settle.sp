@@ -8,6 +8,13 @@
 
 .include package.spice
 
+* blocks, for configurations that list only some of them
+.include ../circuits/mixer.spice
+.include ../circuits/bias.spice
+.include ../circuits/dac.spice
+.include ../circuits/sense.spice
+.include ../circuits/preamp.spice
+
 .param flo    = 4e9
 .param tramp  = 10n
 .param tcycle = 20n

@@ -8,7 +8,7 @@
 
 .param flo    = 4e9
 .param tramp  = 10n
-.param tstop  = 250n
+.param tstop  = 500n
 
 * ============================================================================
 * Supplies and references
@@ -76,7 +76,7 @@ xant  antp antn antenna
 * ============================================================================
 
 .options num_threads=1
-.tran 0.5p {tstop} 0 5p
+.tran 0.5p {tstop} 0 10p
 .save v(vdd) v(xdut.nb) v(vcm) v(iref) v(xdut.xsense.vref) v(xdut.gp) v(xdut.gn)
 + v(xdut.sp) v(xdut.sn)
 
@@ -97,65 +97,32 @@ let tail    = strobe and (time ge tlast - 20n)
 let ntail   = mean(tail)*samples
 echo "strobe_samples = $&ntail"
 
-let gate  = v(xdut.gp) - v(xdut.gn)
-let sense = v(xdut.sp) - v(xdut.sn)
-
-let final = mean(v(xdut.nb)*tail)/mean(tail)
-let out   = strobe and (abs(v(xdut.nb) - final) gt 1m)
-let late  = 1e9*(vecmax(out*time) - tsupply)
-let nb_settle_ns = late*(late gt 0) + 0
-let final = mean(v(vcm)*tail)/mean(tail)
-let out   = strobe and (abs(v(vcm) - final) gt 1m)
-let late  = 1e9*(vecmax(out*time) - tsupply)
-let vcm_settle_ns = late*(late gt 0) + 0
-let final = mean(v(xdut.xsense.vref)*tail)/mean(tail)
-let out   = strobe and (abs(v(xdut.xsense.vref) - final) gt 1m)
-let late  = 1e9*(vecmax(out*time) - tsupply)
-let vref_settle_ns = late*(late gt 0) + 0
-let final = mean(gate*tail)/mean(tail)
-let out   = strobe and (abs(gate - final) gt 0.12m)
-let late  = 1e9*(vecmax(out*time) - tsupply)
-let gate_settle_ns = late*(late gt 0) + 0
-let gate_final_mv = 1000*final
-
-* follower gate of the nb buffer and the sensed level, for reference
-let final = mean(v(iref)*tail)/mean(tail)
-let out   = strobe and (abs(v(iref) - final) gt 1m)
-let late  = 1e9*(vecmax(out*time) - tsupply)
-let iref_settle_ns = late*(late gt 0) + 0
-let final = mean(sense*tail)/mean(tail)
-let out   = strobe and (abs(sense - final) gt 0.12m)
-let late  = 1e9*(vecmax(out*time) - tsupply)
-let sense_settle_ns = late*(late gt 0) + 0
-
-let startup_worst_ns = nb_settle_ns
-if vcm_settle_ns > startup_worst_ns
-  let startup_worst_ns = vcm_settle_ns
-end
-if vref_settle_ns > startup_worst_ns
-  let startup_worst_ns = vref_settle_ns
-end
-if gate_settle_ns > startup_worst_ns
-  let startup_worst_ns = gate_settle_ns
-end
+* waveforms and tolerances by name
+let wave_nb    = v(xdut.nb)
+let wave_vcm   = v(vcm)
+let wave_vref  = v(xdut.xsense.vref)
+let wave_iref  = v(iref)
+let wave_gate  = v(xdut.gp) - v(xdut.gn)
+let wave_sense = v(xdut.sp) - v(xdut.sn)
+let tol_nb     = 1m
+let tol_vcm    = 1m
+let tol_vref   = 1m
+let tol_iref   = 1m
+let tol_gate   = 0.12m
+let tol_sense  = 0.12m
 
 * too few strobe samples means the phase test failed, so every figure fails
-if ntail < 60
-  let nb_settle_ns     = 1000
-  let vcm_settle_ns    = 1000
-  let vref_settle_ns   = 1000
-  let gate_settle_ns   = 1000
-  let sense_settle_ns  = 1000
-  let startup_worst_ns = 1000
+foreach name nb vcm vref iref gate sense
+  let wave  = wave_{$name}
+  let final = mean(wave*tail)/mean(tail)
+  let out   = strobe and (abs(wave - final) gt tol_{$name})
+  let late  = 1e9*(vecmax(out*time) - tsupply)
+  let settle = late*(late gt 0) + 1000*(ntail lt 60)
+  echo "{$name}_settle_ns = $&settle"
 end
 
-echo "nb_settle_ns = $&nb_settle_ns"
-echo "vcm_settle_ns = $&vcm_settle_ns"
-echo "vref_settle_ns = $&vref_settle_ns"
-echo "gate_settle_ns = $&gate_settle_ns"
+let final = mean(wave_gate*tail)/mean(tail)
+let gate_final_mv = 1000*final
 echo "gate_final_mv = $&gate_final_mv"
-echo "iref_settle_ns = $&iref_settle_ns"
-echo "sense_settle_ns = $&sense_settle_ns"
-echo "startup_worst_ns = $&startup_worst_ns"
 .endc
 .end

@@ -6,6 +6,14 @@
 .include package.spice
 .include ../circuits/caeltone.spice
 
+* blocks, for configurations that list only some of them
+.include ../circuits/mixer.spice
+.include ../circuits/bias.spice
+.include ../circuits/dac.spice
+.include ../circuits/sense.spice
+.include ../circuits/preamp.spice
+.include ../circuits/comparator.spice
+
 .param fbb   = 500e6
 .param flo   = 4e9
 .param abb   = 45.6m

@@ -77,14 +77,14 @@ xrg1   rg0   rg1   vss sky130_fd_pr__res_high_po w=1 l=11
 xrg2   rg1   rg2   vss sky130_fd_pr__res_high_po w=1 l=11
 xrg3   rg2   grep  vss sky130_fd_pr__res_high_po w=1 l=11
 xcg    vcm   grep  sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-xmdu0  nd   nb   vss vss sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmdu1  nd   nb   vss vss sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmdu2  nd   nb   vss vss sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmdu3  nd   nb   vss vss sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmdu4  nd   nb   vss vss sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmdu5  nd   nb   vss vss sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmdu6  nd   nb   vss vss sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmdu7  nd   nb   vss vss sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmdu0  nd   nb   vss vss sky130_fd_pr__nfet_01v8 l=12 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmdu1  nd   nb   vss vss sky130_fd_pr__nfet_01v8 l=12 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmdu2  nd   nb   vss vss sky130_fd_pr__nfet_01v8 l=12 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmdu3  nd   nb   vss vss sky130_fd_pr__nfet_01v8 l=12 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmdu4  nd   nb   vss vss sky130_fd_pr__nfet_01v8 l=12 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmdu5  nd   nb   vss vss sky130_fd_pr__nfet_01v8 l=12 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmdu6  nd   nb   vss vss sky130_fd_pr__nfet_01v8 l=12 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmdu7  nd   nb   vss vss sky130_fd_pr__nfet_01v8 l=12 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmdon  grep  vdd   nd  vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * vcm decoupling, 0.8 pF, the dominant pole of the replica loop

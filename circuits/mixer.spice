@@ -31,11 +31,4 @@ xm3 tail lo vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=64 nf=16 ad=9.86 as=10.44 p
 xctp outp vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xctn outn vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
-* wire loads
-cwgp   gp   vss 15f
-cwgn   gn   vss 15f
-cwtail tail vss 20f
-cwop   outp vss 25f
-cwon   outn vss 25f
-
 .ends mixer

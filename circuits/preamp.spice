@@ -72,12 +72,13 @@ xmvn platen park vr    vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.24 as=0.24
 xmsp platep amp  sp    vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xmsn platen amp  sn    vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-* vr follows the input common mode, so the plates take no common-mode step
-* when they move to sp and sn. 50 kohm a side with the 2 pF of the plates
-* settles vr within 250 ns of the supply. At 500 kohm vr was still 0.2 V low
-* at the first strobe, and the step pushed the pair off at ss_cold.
-xrvp sp    vr    vss sky130_fd_pr__res_high_po w=0.35 l=50
-xrvn sn    vr    vss sky130_fd_pr__res_high_po w=0.35 l=50
+* vr from its own divider near the sense common mode, cut by en. Fed from sp
+* and sn through 50 kohm, the plates drew their start-up charge through the
+* sense filter and held vref and the sense output off for 400 ns at ss_cold.
+* 5 kohm settles the 2 pF of the plates in about 10 ns.
+xrvt vdd   vr    vss sky130_fd_pr__res_high_po w=1 l=54.75
+xrvb vr    nvr   vss sky130_fd_pr__res_high_po w=1 l=20.4
+xmvr nvr   en    vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=4 ad=1.16 as=2.32 pd=9.16 ps=18.32
 
 * ============================================================================
 * Wire loads

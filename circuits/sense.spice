@@ -8,14 +8,20 @@
 * Switch-side bias
 * ============================================================================
 
-* divider near 0.5 V with a 10 kohm Thevenin resistance, 36 uA at tt
-* The filter caps charge from vref through the bias and filter resistors, so
-* the divider is kept low to settle the common mode soon after the supply.
-xrtop vdd  vref vss sky130_fd_pr__res_high_po w=1 l=109.5
-xrbot vref nref vss sky130_fd_pr__res_high_po w=1 l=40.8
+* Divider near 0.5 V with a 2.6 kohm Thevenin resistance, about 140 uA at tt
+* while en is high. The filter and coupling nodes charge from vref at
+* start-up, and 10 kohm held vref off for 400 ns at ss_cold. Drawn in pieces,
+* each with its own heads.
+xrtop0 vdd  vt1  vss sky130_fd_pr__res_high_po w=1 l=6
+xrtop1 vt1  vt2  vss sky130_fd_pr__res_high_po w=1 l=6
+xrtop2 vt2  vt3  vss sky130_fd_pr__res_high_po w=1 l=6
+xrtop3 vt3  vref vss sky130_fd_pr__res_high_po w=1 l=6
+xrbot0 vref vb1  vss sky130_fd_pr__res_high_po w=1 l=4.4
+xrbot1 vb1  nref vss sky130_fd_pr__res_high_po w=1 l=4.4
 
 * cut by en, so it draws nothing after calibration
-* 4 um is about 210 ohm, a 1% share of the lower leg
+* 4 um is about 210 ohm, 6% of the lower leg, and vref moves by a few mV
+* with it over the corners
 xmref nref en   vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 * holds vref against the drains' 4 GHz common mode
@@ -37,13 +43,14 @@ xrbn vref xn vss sky130_fd_pr__res_high_po w=1 l=11
 * Switches
 * ============================================================================
 
-* gates hang on lo itself, since any gating delay turns the sense phase
-xmlp xp lo mp vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmln xn lo mn vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Gates hang on lo itself, since any gating delay turns the sense phase.
+* 2 um halves the switch resistance that the start-up charge goes through.
+xmlp xp lo mp vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.52 pd=4.58 ps=2.52
+xmln xn lo mn vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.52 pd=4.58 ps=2.52
 
 * static enable
-xmep mp en ep vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmen mn en en_n vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmep mp en ep vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.52 as=0.66 pd=2.52 ps=4.66
+xmen mn en en_n vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.52 as=0.66 pd=2.52 ps=4.66
 
 * ============================================================================
 * Filter
@@ -55,12 +62,5 @@ xrfp ep   sp vss sky130_fd_pr__res_high_po w=1 l=11
 xrfn en_n sn vss sky130_fd_pr__res_high_po w=1 l=11
 xcfp sp vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 xcfn sn vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-
-* wire loads
-cwref vref vss 10f
-cwxp xp vss 5f
-cwxn xn vss 5f
-cwsp sp vss 10f
-cwsn sn vss 10f
 
 .ends sense

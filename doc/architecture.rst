@@ -189,17 +189,30 @@ where the built circuit departs from the changes above, and why.
        is weak (slow, hot, low supply) and raises the pair's gate drive
        there, and it does not follow the resistor corner.
    * - DAC
-     - Every unit is a single-finger instance, 0.42/15. The LSB is about
-       0.54 mV at every corner and the smaller half-span 16.7 to 16.9 mV.
+     - Every unit is a single-finger instance, 0.42/12. The LSB is about
+       0.67 mV at tt and the smaller half-span 20.7 mV there, and 15.0 mV
+       at ss, 1.62 V, -40 C with passives low (the crossing where the gate
+       resistor is smallest).
      - The kit's corner models shift a device by its total width, so
        grouped fingers left a corner-dependent step at the major carry.
    * - Preamplifier
      - About 50 uA a side (four times the first cut), loads at L = 2 on nb,
        common-mode sense of 110 kohm a side and no capacitor across it,
-       plate reference through 50 kohm a side.
+       plate reference vr from a 5 kohm divider of its own, cut by
+       sense_en.
      - The common-mode loop gain is about 1.1, because the tail works in
-       triode, so it has over 160 deg of margin without a capacitor. The
-       higher current settles the amplify cycle to 96 to 99%.
+       triode, so it has over 150 deg of margin without a capacitor. The
+       higher current settles the amplify cycle to 96 to 99%. Fed from sp
+       and sn through 50 kohm, vr drew the plates' start-up charge through
+       the sense filter and held vref off for 400 ns at ss_cold.
+   * - Sense divider and switches
+     - The switch-side divider has a 2.6 kohm Thevenin resistance (about
+       140 uA while sense_en is high), and the LO and enable switches are
+       2 um wide (from 1 um).
+     - The filter and coupling nodes charge from vref at start-up, and
+       these values bring vref and the sense output within 80 ns of the
+       supply at every corner. The divider draws nothing after
+       calibration.
    * - Comparator
      - The PMOS StrongARM stays.
      - With nb on its definition the preamplifier's outputs settle at
@@ -212,5 +225,7 @@ where the built circuit departs from the changes above, and why.
        the 0 to 60 deg window at the slow corners. The sign keeps nearly 90
        deg of margin, so the coupling was not changed.
 
-These departures were made during design and have not had a review of their
-own.
+The rows from nb driver to sense phase were reviewed afterwards by one
+fresh reviewer (findings F1 to F3 in the design review). The preamplifier's
+plate reference and the sense divider and switches were changed after that
+review, to mend F2, and have had no review of their own.

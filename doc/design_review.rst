@@ -7,18 +7,18 @@ Caeltone design review
 
 The plan was reviewed before design work by reviewers who had no part in it.
 They worked concrete cases through the plan and reported only faults that
-they could show. A second review of the plan added two cases (S1 and S2). The
-first cut was then reviewed by reading its netlists and by running it (C1 to
-C6), the repairs to the plan were reviewed by reading and hand calculation
-(D1 to D5), and the changed plan in ``doc/architecture.rst`` was reviewed by
-one reviewer who had no part in it and got only the specification and the
-changed plan, by reading and hand calculation (E1 to E9). The departures
-that design made from that plan (section 6 of ``doc/architecture.rst``) were
-reviewed the same way by another reviewer (F1 to F3), after the design and
-without any change made for them yet. The table below
-gives each failing case, its severity, the fix or the reason for none, and
-the test or run that covers it. Rows that name a run at one corner only are
-still open at the other corners in ``signoff/pending``.
+they could show. A second review of the plan added two cases (S1 and S2).
+The first cut was then reviewed by reading its netlists and by running it
+(C1 to C6), the repairs to the plan were reviewed by reading and hand
+calculation (D1 to D5), and the changed plan (Caeltone architecture changes)
+was reviewed by one reviewer who had no part in it and got only the
+specification and the changed plan, by reading and hand calculation (E1 to
+E9). The departures that design made from that plan (Caeltone architecture
+changes, section 6, As built) were reviewed the same way by another reviewer
+(F1 to F3), after the design. The table below gives each failing case, its
+severity, the fix or the reason for none, and the test or run that covers
+it. Rows that name a run at one corner only are still open at the other
+corners in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -63,9 +63,13 @@ still open at the other corners in ``signoff/pending``.
        of 0.35 mV.
      - Moderate
      - The sense path is symmetric and its LO window lies near quadrature
-       to the common mode. Common-centroid sense MIMs and switches come with
-       the layout.
-     - Row lo_feedthrough_stretch and the mismatch samples.
+       to the common mode. In the drawn sense cell the coupling and filter
+       MIMs are split in halves and placed in cross-quad, and the two
+       switch stacks are mirror images side by side under one lo line
+       contacted on the axis. The switches are not common-centroid, because
+       splitting them would put 0.5 um fingers in another model bin.
+     - Row lo_feedthrough_stretch and the mismatch samples, with the sense
+       cell extracted.
    * - R6
      - Planted faults judged by lo_feedthrough rerun twelve system runs.
      - Moderate
@@ -227,20 +231,25 @@ still open at the other corners in ``signoff/pending``.
        cancel. At ss with passives low (1.62 V, -40 C or 125 C) the smaller
        half-span is about 12.6 mV against 13.5 mV.
      - Moderate
-     - Open. Raise the unit current by about 16% (unit L near 13 um), or
-       derive it through a res_high_po copy.
-     - The dac bench at the crossing ss_cold_plow (``make crossings``), not
-       run yet.
+     - Mended. The unit is 0.42/12 (from 0.42/15), and the replica's drop
+       units follow it. The smaller half-span reads 15.0 mV at ss, 1.62 V,
+       -40 C with passives low and 20.7 mV at tt (``signoff sim
+       crossings/crossings.toml dac --corner tt,ss_cold_plow --samples 0``).
+     - Bench dac at the four corners (row dac_span, DAC extracted) and at
+       the crossings (``make crossings``).
    * - F2
      - The start-up bench takes its final value over 230 to 250 ns. A run
        of the same cells to 400 ns at ss_cold read the sense output
        settling at 121 ns and vref at 343 ns, so start_up_sense passes at
        ss_cold only because the bench is short.
      - Moderate
-     - Open. Lengthen the bench to 500 ns, and if ss_cold then fails,
-       precharge the preamplifier's plate reference from a low-impedance
-       tap during reset.
-     - Bench startup at ss_cold with a longer run, not done yet.
+     - Mended. The bench runs to 500 ns, where ss_cold read vref at 411 ns
+       and the sense output at 143 ns. The preamplifier's plates drew their
+       start-up charge from sp and sn through the sense filter. vr now has
+       a 5 kohm divider of its own, and the sense divider about a quarter
+       of its resistance with LO and enable switches twice as wide.
+     - Bench startup at every corner, rows start_up_vref and
+       start_up_sense.
    * - F3
      - Gain at ff, 1.62 V, 125 C with passives low is estimated at -9.1 to
        -9.8 dB against the -10 dB floor of the window, before extraction.

@@ -1,0 +1,256 @@
+# ----------------------------------------------------------------------------
+# core.py      Core layout entry point and shared primitives
+# ----------------------------------------------------------------------------
+
+import importlib
+import sys
+from pathlib import Path
+
+import klayout.db as kdb
+
+ROOT = Path(__file__).resolve().parents[1]
+CELLS = ["mixer", "dac", "sense"]
+
+# ============================================================================
+# Layers
+# ============================================================================
+
+LAYERS = {
+    "nwell": (64, 20),
+    "diff":  (65, 20),
+    "tap":   (65, 44),
+    "nsdm":  (93, 44),
+    "psdm":  (94, 20),
+    "poly":  (66, 20),
+    "npc":   (95, 20),
+    "rpm":   (86, 20),
+    "licon": (66, 44),
+    "li":    (67, 20),
+    "mcon":  (67, 44),
+    "m1":    (68, 20),
+    "via":   (68, 44),
+    "m2":    (69, 20),
+    "via2":  (69, 44),
+    "m3":    (70, 20),
+    "via3":  (70, 44),
+    "m4":    (71, 20),
+    "capm":  (89, 44),
+}
+
+# label and pin purposes of each metal
+LABEL = 5
+PIN   = 16
+
+# cut size, spacing and inset from the metal on both sides
+CUTS = {
+    "mcon": ("li",  "m1", 0.17, 0.19, 0.06),
+    "via":  ("m1",  "m2", 0.15, 0.17, 0.085),
+    "via2": ("m2",  "m3", 0.20, 0.20, 0.085),
+    "via3": ("m3",  "m4", 0.20, 0.20, 0.09),
+}
+STACK = ["li", "m1", "m2", "m3", "m4"]
+CUT_ABOVE = {"li": "mcon", "m1": "via", "m2": "via2", "m3": "via3"}
+
+# ============================================================================
+# Shapes
+# ============================================================================
+
+
+def nm(value):
+    return int(round(value * 200.0)) * 5
+
+
+def layer(layout, name, purpose=None):
+    number, datatype = LAYERS[name]
+    return layout.layer(number, datatype if purpose is None else purpose)
+
+
+def box(cell, name, x1, y1, x2, y2):
+    cell.shapes(layer(cell.layout(), name)).insert(
+        kdb.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2))))
+    return (min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+
+
+def cut_array(cell, name, rect, size, space, inset):
+    x1, y1, x2, y2 = rect
+    pitch = size + space
+    columns = max(1, int((x2 - x1 - 2 * inset - size) / pitch + 1e-6) + 1)
+    rows = max(1, int((y2 - y1 - 2 * inset - size) / pitch + 1e-6) + 1)
+    left = (x1 + x2 - (columns - 1) * pitch - size) / 2
+    bottom = (y1 + y2 - (rows - 1) * pitch - size) / 2
+    for column in range(columns):
+        for row in range(rows):
+            x = left + column * pitch
+            y = bottom + row * pitch
+            box(cell, name, x, y, x + size, y + size)
+    return columns * rows
+
+
+def label(cell, name, rect, text):
+    layout = cell.layout()
+    x1, y1, x2, y2 = rect
+    cell.shapes(layer(layout, name, PIN)).insert(kdb.Box(nm(x1), nm(y1), nm(x2), nm(y2)))
+    cell.shapes(layer(layout, name, LABEL)).insert(
+        kdb.Text(text, kdb.Trans(nm((x1 + x2) / 2), nm((y1 + y2) / 2))))
+
+# ============================================================================
+# Via stack
+# ============================================================================
+
+
+def via_stack(cell, rect, bottom, top):
+    """Fill rect with cuts from metal bottom up to metal top, drawing each metal on the way."""
+    first, last = STACK.index(bottom), STACK.index(top)
+    for index in range(first, last + 1):
+        box(cell, STACK[index], *rect)
+    for index in range(first, last):
+        cut = CUT_ABOVE[STACK[index]]
+        _, _, size, space, inset = CUTS[cut]
+        cut_array(cell, cut, rect, size, space, inset)
+    return rect
+
+# ============================================================================
+# Transistor row
+# ============================================================================
+
+SD     = 0.29   # source and drain strip
+ENDCAP = 0.13
+BAR    = 0.33   # poly contact bar height
+BAR_GAP = 0.20  # diffusion to bar
+
+
+def mos_row(cell, x, y, w, nf, l=0.15, kind="n", gate="top"):
+    """nf vertical fingers of width w on one diffusion island, lower left at (x, y).
+
+    Returns the diffusion box, the metal1 strap of every source and drain strip (left
+    to right, strip 0 first) and the metal1 bar of each contacted gate side.
+    """
+    pitch = SD + l
+    width = (nf + 1) * SD + nf * l
+    diff = box(cell, "diff", x, y, x + width, y + w)
+    implant = "nsdm" if kind == "n" else "psdm"
+    box(cell, implant, x - 0.125, y - 0.125, x + width + 0.125, y + w + 0.125)
+    if kind == "p":
+        box(cell, "nwell", x - 0.18, y - 0.18, x + width + 0.18, y + w + 0.18)
+
+    # strips
+    straps = []
+    for strip in range(nf + 1):
+        left = x + strip * pitch
+        centre = left + SD / 2
+        licons = cut_array(cell, "licon", (left, y, left + SD, y + w), 0.17, 0.17, 0.06)
+        rows = licons
+        span = (rows - 1) * 0.34 + 0.17
+        bottom = y + (w - span) / 2
+        box(cell, "li", centre - 0.085, bottom - 0.08, centre + 0.085, bottom + span + 0.08)
+        mcons = max(1, int((span - 0.17) / 0.36 + 1e-6) + 1)
+        mspan = (mcons - 1) * 0.36 + 0.17
+        mbottom = y + (w - mspan) / 2
+        for row in range(mcons):
+            yy = mbottom + row * 0.36
+            box(cell, "mcon", centre - 0.085, yy, centre + 0.085, yy + 0.17)
+        straps.append(box(cell, "m1", centre - 0.145, mbottom - 0.06, centre + 0.145, mbottom + mspan + 0.06))
+
+    # fingers
+    fingers = []
+    sides = {"top": ["top"], "bottom": ["bottom"], "both": ["top", "bottom"], None: []}[gate]
+    low = y - (BAR_GAP + BAR if "bottom" in sides else ENDCAP)
+    high = y + w + (BAR_GAP + BAR if "top" in sides else ENDCAP)
+    for finger in range(nf):
+        left = x + SD + finger * pitch
+        box(cell, "poly", left, low, left + l, high)
+        fingers.append(left + l / 2)
+
+    # gate bars
+    bars = {}
+    for side in sides:
+        y1 = y + w + BAR_GAP if side == "top" else y - BAR_GAP - BAR
+        y2 = y1 + BAR
+        x1 = fingers[0] - 0.165
+        x2 = fingers[-1] + 0.165
+        box(cell, "poly", x1, y1, x2, y2)
+        box(cell, "npc", x1 - 0.02, y1 - 0.02, x2 + 0.02, y2 + 0.02)
+        for centre in fingers:
+            box(cell, "licon", centre - 0.085, y1 + 0.08, centre + 0.085, y1 + 0.25)
+        box(cell, "li", x1 + 0.0, y1 + 0.0, x2 - 0.0, y2)
+        count = max(1, int((fingers[-1] - fingers[0]) / 0.36 + 1e-6) + 1)
+        step = (fingers[-1] - fingers[0]) / (count - 1) if count > 1 else 0.0
+        for index in range(count):
+            centre = fingers[0] + index * step
+            box(cell, "mcon", centre - 0.085, y1 + 0.08, centre + 0.085, y1 + 0.25)
+        bars[side] = box(cell, "m1", fingers[0] - 0.145, y1 + 0.02, fingers[-1] + 0.145, y2 - 0.02)
+
+    return {"diff": diff, "straps": straps, "fingers": fingers, "bars": bars}
+
+# ============================================================================
+# Substrate tap
+# ============================================================================
+
+
+def ptap(cell, rect):
+    """p+ tap over rect, contacted to a metal1 strap of the same extent."""
+    x1, y1, x2, y2 = rect
+    box(cell, "tap", *rect)
+    box(cell, "psdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
+    cut_array(cell, "licon", rect, 0.17, 0.17, 0.12)
+    box(cell, "li", *rect)
+    cut_array(cell, "mcon", rect, 0.17, 0.19, 0.12)
+    return box(cell, "m1", *rect)
+
+# ============================================================================
+# MIM capacitor
+# ============================================================================
+
+
+def mim(cell, x, y, w, l):
+    """cap_mim_m3_1 with its plate w by l at (x, y); top plate on metal4, bottom on metal3."""
+    capm = box(cell, "capm", x, y, x + w, y + l)
+    bottom = box(cell, "m3", x - 0.14, y - 0.14, x + w + 0.14, y + l + 0.14)
+    cut_array(cell, "via3", capm, 0.20, 0.20, 0.20)
+    top = box(cell, "m4", *capm)
+    return {"capm": capm, "top": top, "bottom": bottom}
+
+# ============================================================================
+# Implants
+# ============================================================================
+
+
+def finish(cell):
+    """Close implant and npc gaps under the minimum spacing, so separate islands share one."""
+    layout = cell.layout()
+    closed = {}
+    for name in ("nsdm", "psdm", "npc"):
+        index = layer(layout, name)
+        region = kdb.Region(cell.shapes(index)).merged()
+        closed[name] = region.sized(nm(0.19)).sized(-nm(0.19))
+    closed["nsdm"] -= closed["psdm"]
+    for name in ("nsdm", "psdm", "npc"):
+        index = layer(layout, name)
+        cell.shapes(index).clear()
+        cell.shapes(index).insert(closed[name])
+
+# ============================================================================
+# Entry point
+# ============================================================================
+
+
+def build(name):
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    module = importlib.import_module(name)
+    cell = module.draw(layout)
+    out = ROOT / "build" / "gds" / f"{name}.gds"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(out))
+    return out
+
+
+def main(argv):
+    here = Path(__file__).resolve().parent
+    sys.path.insert(0, str(here))
+    for name in argv or [cell for cell in CELLS if (here / f"{cell}.py").exists()]:
+        print(build(name))
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

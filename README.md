@@ -92,35 +92,42 @@ described in `doc/architecture.rst`.
 
 The project needs the sign-off command `signoff` (installed on the
 project's machines), ngspice 45 with XSPICE d_cosim, Verilator, the sky130A
-kit under `$PDK_ROOT`, GNU make and Python 3 with numpy, scipy and pytest.
-`signoff run` ends with one verdict line, and only SIGNOFF PASS is signed
-off. SIGNOFF OPEN means that everything that failed stands in
-`signoff/pending`, which CI prints.
+kit under `$PDK_ROOT`, GNU make and Python 3 with numpy, scipy, pytest and
+the klayout module. `signoff run` ends with one verdict line, and only
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
+stands in `signoff/pending`, which CI prints.
 
 The main job, the system testbench at the typical corner (one transient that
 calibrates and then upconverts), is run on a fresh machine with
 
     make setup system
 
-and the tests, which run pytest and then `signoff run signoff/caeltone.toml`
-whole, with
+and the tests, which run pytest and then `signoff run` whole on each of the
+four configurations in `signoff/` (caeltone, mixer, dac and sense), with
 
     make setup check
 
 `make setup` installs the Debian and Python packages and stops if a tool that
-comes with the machine is missing. `.ci/run` runs `make setup`, builds the
-d_cosim library from source, runs `make check`, prints the run time of each bench at each
-corner and prints `signoff/pending`.
+comes with the machine is missing. `make layout` draws mixer, dac and sense
+into `build/gds/` (never committed), and `make check` draws them first.
+`.ci/run` runs `make setup`, builds the d_cosim library from source, runs
+`make check`, prints the run time of each bench at each corner and prints
+`signoff/pending`. `make crossings` runs each block's shortest bench at the
+crossing corners outside CI and writes `doc/crossings.md`.
+`python3 scripts/layout_png.py` renders the layout pictures in `doc/` from
+`build/gds/`.
 
 ## 4. Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | circuits/ | hand-written SPICE subcircuits, one block a file |
+| layout/ | klayout.db script of the drawn core (core.py and one module a drawn block) |
 | rtl/ | cal_search and its d_cosim wrapper |
 | benches/ | ngspice testbenches, and the locked package model |
 | caeltone/ | spectrum measurement used by the benches' post scripts |
-| signoff/ | configuration, locked limits and the pending list |
+| signoff/ | configurations, locked limits and the pending list |
 | crossings/ | configuration of the crossing corners, run by `make crossings` outside CI |
-| tests/ | pytest tests of the measurement |
-| doc/ | plan changes (architecture.rst), design review table and notes on design failures |
+| scripts/ | run-time table and layout pictures |
+| tests/ | pytest tests of the measurement, and the planted faults (tests/faults/) |
+| doc/ | architecture changes, design review, crossing runs, layout pictures and notes on design failures |

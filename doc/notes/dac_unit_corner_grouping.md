@@ -17,7 +17,9 @@ of 2.5 uA, so nb sat at 0.786 V at tt against 0.752 V for 1.25 uA/um (an
 operating point of both cells side by side), and the span read 20.3 mV at
 ff_cold. With nb on its definition and the units grouped, the smaller
 half-span was 14.6 mV at ff_cold. Single-finger units at L = 15 (from 16)
-give 16.7 to 16.9 mV at every corner.
+gave 16.7 to 16.9 mV at every corner. The unit was later shortened to
+L = 12 for margin at ss with passives low (see the dac row in the
+architecture's as-built table).
 
 The dac bench now steps one DAC through codes 32, 0, 63 and 31, because two
 instances held at different codes also compare their own reference units and
