@@ -31,7 +31,7 @@ driver must centre its outputs on vcm, which the replica bias sets.
 | Cell | Ports | Contents |
 |---|---|---|
 | mixer | bbp bbn gp gn lo outp outn vss | coupling MIMs, M1/M2 pair (ABBA, dummies), M3 tail switch, tuning MIMs |
-| bias | iref vcm nb vdd vss | 1/40 replica of pair and switch with the DAC's mid-code drop, vcm decoupling, nb |
+| bias | iref vcm nb vdd vss | replica of one pair device over a 1/32 tail-switch copy with the DAC's mid-code drop, vcm decoupling, native-follower nb buffer |
 | dac | bbp bbn gp gn d5..d0 nb vdd vss | res_high_po gate resistors, binary current units, 32-unit reference on gn |
 | sense | outp outn lo en sp sn vdd vss | AC coupling, LO-driven switches, enable switches, res_high_po and MIM filter |
 | preamp | sp sn az en op on nb vdd vss | single-stage PMOS amplifier with input offset storage |
@@ -41,52 +41,65 @@ driver must centre its outputs on vcm, which the replica bias sets.
 
 ## 2. Results
 
-The table below gives every row with its worst figure so far, all from the
-schematic with estimated wire loads. The system and upconvert figures come
-from one `signoff run signoff/caeltone.toml` on 2026-12-22, whose system bench
-had finished the four corners and four of the twelve mismatch samples (tt 1
-to 3, ss_cold 1) when it was stopped. The block figures come from
-`signoff sim signoff/caeltone.toml BENCH --corner C --samples 0` at each of
-the four corners on 2026-12-22. A whole `.ci/run` on a clean clone the same
-evening ended SIGNOFF OPEN with 22 of 32 rows met and the other ten
-pending (model, logic and flow rows not built), with every lo_feedthrough
-sample between -38.98 and -78.70 dBc and chain_decisions met at all four
-corners. Its check took 4316 s on 8 cores. The CI log holds the whole table
-(`build/signoff/caeltone/spec/table.md`). Rows not met stand in
-`signoff/pending` with their reason.
+Every figure below comes from one `.ci/run` on a clean clone of this
+project on 2026-12-23 (empty HOME, CI=true), which ran `signoff run` whole on
+each configuration in `signoff/`. mixer, dac and sense are simulated from
+their extracted layouts (capacitance only) in every configuration, and the
+other blocks from their schematics with estimated wire loads. CI prints the
+whole tables (`build/signoff/NAME/spec/table.md`) and `signoff/pending`.
 
-| Row | Limit | Worst figure | Where | Source |
-|---|---|---|---|---|
-| main_typical, main (system gain) | at least -12 dB | -9.10 dB | ss_hot | schematic |
-| conversion_gain (upconvert) | at least -12 dB | -9.13 dB (-4.67 dB at ff_cold) | ss_hot | schematic |
-| lo_feedthrough | at most -25 dBc | -38.98 dBc | ss_hot | schematic |
-| lo_feedthrough_precal (printed) | | -25.9 dBc | ss_cold sample 1 | schematic |
-| calibration_cycles | at most 48 | 45 | every corner | schematic |
-| lo_plus_3fbb | at most -30 dBc | -45.1 dBc | ff_cold | schematic |
-| supply_current | at most 3 mA | 1.43 mA | tt | schematic |
-| preamp_stability | at least 60 deg | 101.4 deg | ss_hot | schematic |
-| chain_decisions (own) | 0 wrong | 0 | tt | schematic |
-| preamp_decisions (own) | 0 wrong | 0 | every corner | schematic |
-| preamp_start_up (own) | at most 100 ns | 83 ns | ss_hot | schematic |
-| start_up_nb, _vcm, _gates (own) | at most 80 ns | 33, 50, 49 ns | ss_hot | schematic |
-| start_up_sense (own) | at most 80 ns | 47 ns from a 250 ns run, 121 ns from a 400 ns run | ss_cold | schematic |
-| bias_nb_stability, bias_vcm_stability (own) | at least 60 deg | 66.3, 72.7 deg | ff_cold | schematic |
-| dac_span_schematic (own) | at least 13.5 mV | 16.65 mV | ff_cold | schematic |
-| sense_per_lsb (own) | at least 0.3 mV | 0.39 mV | ss_hot | schematic |
-| sense_settling_schematic (own) | at most 8 cycles | 2.52 | ss_hot | schematic |
-| sense_slot_settling (own) | at most 5 cycles | 2.91 | ss_hot | schematic |
-| gate_dc_ratio (own) | at least 0.95 | 1.00 | tt, ff_cold | schematic |
-| psd_peak, model_agreement | | not built | | model |
-| logic and flow rows | | not built | | |
+The specification's rows, and the project's own, give the following worst
+figures.
 
-The peak drain-source voltage of the pair is 1.89 V at tt, above the 1.8 V
-rating of nfet_01v8, and the system bench prints it at every corner and
-sample (vds_pair_peak_v, vds_tail_peak_v). The sense, sense_settle and start-up
-figures above were read with the sense bench's wait at 990 ns and before the
-last sense change. The start-up bench runs to 250 ns and takes its final
-value over the last 20 ns, so at ss_cold its sense figure passes only
-because the run is short (finding F2 in `doc/design_review.rst`, open). The calibration chain, the bias loops and the start-up are
-described in `doc/architecture.rst`.
+| Row | Limit | Worst figure | Where |
+|---|---|---|---|
+| main_typical (system gain, tt) | at least -12 dB | -8.28 dB | tt |
+| main (system gain) | at least -12 dB | -10.04 dB (-4.82 dB at ff_cold) | ss_hot |
+| conversion_gain (upconvert) | at least -12 dB | -10.00 dB (-4.78 dB at ff_cold) | ss_hot |
+| lo_feedthrough, 16 runs | at most -25 dBc | -34.92 dBc | ss_hot sample 3 |
+| lo_feedthrough_precal (printed) | | -25.95 dBc | ss_cold sample 3 |
+| calibration_cycles | at most 48 | 45 | every run |
+| supply_current | at most 3 mA | 1.44 mA | tt |
+| lo_plus_3fbb | at most -30 dBc | -47.0 dBc | ff_cold |
+| preamp_stability | at least 60 deg | 107.1 deg | ss_hot |
+| chain_decisions, preamp_decisions (own) | 0 wrong | 0 | every corner |
+| preamp_start_up (own) | at most 100 ns | 86.5 ns | ss_hot |
+| start_up_nb, _vcm, _vref, _gates, _sense (own) | at most 80 ns | 27.5, 46.8, 72.8, 45.0, 74.5 ns | ss_cold, ss_cold, ss_hot, ss_hot, ss_hot |
+| bias_nb_stability, bias_vcm_stability (own) | at least 60 deg | 67.6, 72.7 deg | ff_cold |
+| sense_per_lsb (own) | at least 0.3 mV | 0.70 mV | ss_hot |
+| gate_dc_ratio (own) | at least 0.95 | 1.00 | tt |
+| psd_peak, model_agreement | | not built | model |
+| logic and flow rows | | not built | |
+
+The drawn blocks and their own configurations give the following figures.
+
+| Cell | Locked row | Worst figure | Where | Area | Extracted wiring | DRC, LVS |
+|---|---|---|---|---|---|---|
+| mixer | conversion_gain, at least -12 dB | -9.61 dB | ss_hot | 2735 um2 | 247 fF | clean, matched |
+| dac | dac_span, at least 13.5 mV | 19.93 mV | ss_cold | 4551 um2 | 492 fF | clean, matched |
+| sense | sense_settling, at most 8 cycles | 2.60 | ss_hot | 2638 um2 | 130 fF | clean, matched |
+| sense (own) | sense_slot_settling, at most 5 cycles | 3.02 | ss_hot | | | |
+
+In the mixer's own configuration the blocks around it are schematics, so
+its gain is higher than in the top-level one. Both planted faults of
+`signoff/dac.toml` fail their items (the span bench and LVS). The layouts
+are drawn in `doc/layout_mixer.png`, `doc/layout_dac.png` and
+`doc/layout_sense.png` (`make layout`, then `python3
+scripts/layout_png.py`).
+
+With every drawn block extracted, conversion gain at ss_hot reads -10.00 dB
+(upconvert) and -10.04 dB (system), at the design window's -10 dB floor and
+0.04 dB under it in the system bench, and -10.10 dB in ss_hot sample 3. The peak
+drain-source voltage of the pair is 1.88 V at tt and 2.10 V at ff_cold,
+above the 1.8 V rating of nfet_01v8 (vds_pair_peak_v). The crossings are
+recorded in `doc/crossings.md` (`make crossings`, 2026-12-23), where every
+row held, conversion gain reading -9.72 dB at its worst (tt at 125 C) and
+the smaller DAC half-span 15.0 mV (ss, 1.62 V, -40 C, passives low). The
+sense phase reads -16.2 deg (ss_hot) to 4.9 deg (ff_cold) at the corners
+and -8.5 to -0.9 deg at the crossings, outside the plan's 0 to 60 deg
+window, and stands in `signoff/pending`. The whole check took 5407 s on 8 cores, against the 30-minute aim
+(open item ci-time), and CI prints the run time of each bench at each
+corner.
 
 ## 3. Running it
 
