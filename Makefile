@@ -36,7 +36,7 @@ setup:
 cosim: $(COSIM_LIB)
 
 $(COSIM_LIB): $(RTL)
-	rm -rf $(COSIM_DIR) build/gds
+	rm -rf $(COSIM_DIR)
 	mkdir -p $(COSIM_DIR)
 	cd $(COSIM_DIR) && ngspice vlnggen -- \
 	  --x-initial-edge \
