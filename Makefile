@@ -9,8 +9,10 @@ CONFIG    := signoff/caeltone.toml
 CONFIGS   := $(CONFIG) signoff/mixer.toml signoff/dac.toml signoff/sense.toml
 DRAWN     := mixer dac sense
 PYTHON    ?= python3
+comma     := ,
+space     := $(subst ,, )
 
-.PHONY: all setup cosim layout test check system runtimes crossings clean
+.PHONY: all setup cosim layout test check system runtimes crossings plots clean
 
 all: cosim layout
 
@@ -18,14 +20,16 @@ all: cosim layout
 # Packages
 # ============================================================================
 
-# ngspice, Verilator, the kit and signoff come with the machine
+# ngspice, Verilator, Icarus, OpenROAD with its flow, the kit and signoff
+# come with the machine
 setup:
 	DEBIAN_FRONTEND=noninteractive apt-get update -qq
 	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq --no-install-recommends make g++ rsync >/dev/null
 	PIP_NO_CACHE_DIR=1 $(PYTHON) -m pip install -q --disable-pip-version-check numpy scipy pytest matplotlib klayout
-	@for tool in ngspice verilator signoff; do \
+	@for tool in ngspice verilator iverilog vvp openroad yosys signoff; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
 	@test -d "$${PDK_ROOT:-/opt/pdk}/sky130A" || { echo "missing kit: sky130A under PDK_ROOT" >&2; exit 1; }
+	@test -f "$${FLOW_HOME:-/opt/orfs/flow}/Makefile" || { echo "missing OpenROAD-flow-scripts under FLOW_HOME" >&2; exit 1; }
 
 # ============================================================================
 # d_cosim library of the search
@@ -103,6 +107,25 @@ crossings: all
 	    grep "^$$bench " build/crossings/$$bench.log | fold -w 78 -s; \
 	    echo '```'; echo; } >> doc/crossings.md; \
 	done
+
+# ============================================================================
+# Datasheet plots, outside CI
+# ============================================================================
+
+PLOT_RUN     := build/plots/system/spec/system/tt
+PLOT_MODEL   := build/plots/model/spec/model
+PLOT_CORNERS := tt ss_cold ss_hot ff_cold
+
+plots: all
+	rm -rf build/plots/system
+	signoff sim $(CONFIG) system --corner tt --samples 0 --out build/plots/system
+	$(PYTHON) -B scripts/plot_system.py spectrum $(PLOT_RUN)/system.raw doc/spectrum.png
+	$(PYTHON) -B scripts/plot_system.py calibration $(PLOT_RUN)/system.raw doc/calibration.png \
+	  --log $(PLOT_RUN)/run.log
+	rm -rf build/plots/model
+	signoff sim $(CONFIG) model --corner $(subst $(space),$(comma),$(PLOT_CORNERS)) --out build/plots/model
+	$(PYTHON) -B scripts/plot_psd.py doc/psd.png \
+	  $(foreach corner,$(PLOT_CORNERS),$(corner)=$(PLOT_MODEL)/$(corner)/psd.txt)
 
 clean:
 	rm -rf $(COSIM_DIR) build/gds

@@ -26,9 +26,4 @@ xmd1 vss  vss vss  vss sky130_fd_pr__nfet_01v8 l=0.15 w=5  nf=1 ad=1.45 as=1.45 
 * 64 um in 16 fingers is 12 ohm on at tt and stays under 20 ohm at ss_cold
 xm3 tail lo vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=64 nf=16 ad=9.86 as=10.44 pd=80.9 ps=86.6
 
-* drain tuning
-* sets about 130 fF a side with the devices, sense coupling and wiring
-xctp outp vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xctn outn vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-
 .ends mixer

@@ -224,6 +224,14 @@ where the built circuit departs from the changes above, and why.
      - It lies near 0 deg rather than the estimated 28 deg, just outside
        the 0 to 60 deg window at the slow corners. The sign keeps nearly 90
        deg of margin, so the coupling was not changed.
+   * - Drain tuning
+     - No tuning MIM. Each drain carries 105 to 111 fF on chip (devices,
+       sense coupling and wiring, extracted), and the sense phase reads
+       4.1 deg (ss_hot) to 19.2 deg (ff_cold).
+     - With the 5 by 5 um MIMs the drains carried 156 to 177 fF, and the
+       model's PSD peak at ff_cold read -40.67 dBm/MHz against -41. The
+       bitstream near DC reaches the gates undivided, so the PSD sits 1.4
+       dB higher against the measured tone gain than the plan's estimate.
 
 The rows from nb driver to sense phase were reviewed afterwards by one
 fresh reviewer (findings F1 to F3 in the design review). The preamplifier's

@@ -15,7 +15,10 @@ was reviewed by one reviewer who had no part in it and got only the
 specification and the changed plan, by reading and hand calculation (E1 to
 E9). The departures that design made from that plan (Caeltone architecture
 changes, section 6, As built) were reviewed the same way by another reviewer
-(F1 to F3), after the design. The table below gives each failing case, its
+(F1 to F3), after the design. The removal of the drain tuning MIMs (G1),
+which the model bench showed to be needed, was reviewed by one more
+reviewer who had no part in it, by hand calculation on the locked package
+model (G2 and G3). The table below gives each failing case, its
 severity, the fix or the reason for none, and the test or run that covers
 it. Rows that name a run at one corner only are still open at the other
 corners in ``signoff/pending``.
@@ -49,7 +52,8 @@ corners in ``signoff/pending``.
      - A -25 dBc carrier line lifts the ff_cold PSD peak to -41.6 dBm/MHz.
      - Moderate
      - Design target for feedthrough after calibration is -32 dBc at ff_cold.
-     - Row psd_peak (model, not built yet) with lo_feedthrough beside it.
+     - Row psd_peak at every corner (model bench, whose line comes from
+       its own calibrated residual), with lo_feedthrough beside it.
    * - R4
      - Gate pole and sense filter in cascade miss 1/64 at ss_hot.
      - Moderate
@@ -162,7 +166,7 @@ corners in ``signoff/pending``.
      - Serious
      - Gain window of -10 dB at ss_hot to -4 dB at ff_cold, with a bias
        that holds gm rather than current.
-     - Bench upconvert at every corner.
+     - Bench upconvert at every corner, and row psd_peak (model bench).
    * - D5
      - The preamplifier's common-mode loop has about 38 deg at tt.
      - Serious
@@ -254,7 +258,38 @@ corners in ``signoff/pending``.
      - Gain at ff, 1.62 V, 125 C with passives low is estimated at -9.1 to
        -9.8 dB against the -10 dB floor of the window, before extraction.
      - Moderate
-     - Open until the crossing is run.
-     - Bench upconvert at the crossing ff_hot_low (``make crossings``), not
-       run yet.
-
+     - None needed. The crossing reads above the floor (``make crossings``,
+       recorded in the crossing runs).
+     - Bench upconvert at the crossing ff_hot_low (``make crossings``).
+   * - G1
+     - The model bench reads a PSD peak of -40.67 dBm/MHz at ff_cold
+       against -41 dBm/MHz. The bitstream near DC reaches the gates
+       undivided, and the extracted drains carry 156 to 177 fF a side
+       instead of 130 fF.
+     - Serious
+     - Mended. The drain tuning MIMs are removed, which leaves 105 to
+       111 fF a side. The peak reads -42.16 dBm/MHz at ff_cold, and gain
+       -8.96 dB at ss_hot.
+     - Row psd_peak at every corner (model bench), rows conversion_gain,
+       lo_plus_3fbb and sense_per_lsb at every corner.
+   * - G2
+     - Without the tuning MIMs the 4 GHz common mode at each drain rises
+       by 15 to 19% while abs(Z_D) falls by 20 to 25%, so a 1% imbalance
+       of the sense path leaves up to about 0.30 mV at ss, 1.62 V, -40 C
+       with passives low, where one LSB gives about 0.40 mV.
+     - Moderate
+     - None. The imbalance is a mismatch figure, so it is judged by the
+       mismatch samples of the system bench, whose feedthrough after
+       calibration is a binding row.
+     - Row lo_feedthrough over the mismatch samples at every corner, bench
+       chain at every corner, bench sense at the crossings.
+   * - G3
+     - The PSD margin at ff_cold is 1.2 dB, and the model's carrier line
+       carries only the DAC's rounding residual. A residual of about 2.1 mV
+       (about -29 dBc at ff_cold) would take the peak to the row.
+     - Minor
+     - None. The mismatch samples of the system bench give the residual
+       after calibration at ff_cold, and the datasheet states it beside
+       the PSD.
+     - Row lo_feedthrough at ff_cold over the mismatch samples, row
+       psd_peak.

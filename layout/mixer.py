@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# mixer.py      Upconverter core: pair, tail switch, MIMs
+# mixer.py      Upconverter core: pair, tail switch, coupling MIMs
 # ----------------------------------------------------------------------------
 
 from core import box, finish, label, mim, mos_row, ptap, via_stack
@@ -22,11 +22,10 @@ TAP_TOP  = (6.80, 7.30)
 TAP_LOW  = (-2.30, -1.80)
 
 CC_SIDE  = 25.5     # coupling MIM
-CT_SIDE  = 5.0      # tuning MIM
 CC_GAP   = 1.20     # via2 on a gate bus to the coupling MIM plate
 
 OUT_X    = (35.0, 37.0)
-CT_X     = 38.5
+OUT_STUB = 3.0      # output pins on metal3
 
 PAIR = "ABBAABBA"
 
@@ -50,7 +49,7 @@ def draw(layout):
     right = dummies[1]["diff"][2]
 
     # substrate taps
-    tap_left, tap_right = -0.6, CT_X + CT_SIDE + 0.14
+    tap_left, tap_right = -0.6, OUT_X[1] + 1.0
     vss_top = ptap(cell, (tap_left, TAP_TOP[0], tap_right, TAP_TOP[1]))
     ptap(cell, (tap_left, TAP_LOW[0], tap_right, TAP_LOW[1]))
     box(cell, "m1", tap_left, TAP_LOW[0], tail["diff"][0], TAP_TOP[1])
@@ -115,27 +114,14 @@ def draw(layout):
     label(cell, "m4", top_cap["top"], "bbp")
     label(cell, "m4", low_cap["top"], "bbn")
 
-    # outputs up and down to the tuning MIMs
-    ct_top = mim(cell, CT_X, GP_BUS[1] + CC_GAP + 2.0, CT_SIDE, CT_SIDE)
-    ct_low = mim(cell, CT_X, GN_BUS[0] - CC_GAP - 2.0 - CT_SIDE, CT_SIDE, CT_SIDE)
+    # output pins
     via_stack(cell, (OUT_X[0], OUTP_BUS[0], OUT_X[1], OUTP_BUS[1]), "m2", "m3")
     via_stack(cell, (OUT_X[0], OUTN_BUS[0], OUT_X[1], OUTN_BUS[1]), "m2", "m3")
-    outp = box(cell, "m3", OUT_X[0], OUTP_BUS[0], OUT_X[1], ct_top["top"][3])
-    outn = box(cell, "m3", OUT_X[0], ct_low["top"][1], OUT_X[1], OUTN_BUS[1])
-    via_stack(cell, (OUT_X[0], ct_top["top"][1], OUT_X[1], ct_top["top"][3]), "m3", "m4")
-    via_stack(cell, (OUT_X[0], ct_low["top"][1], OUT_X[1], ct_low["top"][3]), "m3", "m4")
-    box(cell, "m4", OUT_X[0], ct_top["top"][1], ct_top["top"][2], ct_top["top"][3])
-    box(cell, "m4", OUT_X[0], ct_low["top"][1], ct_low["top"][2], ct_low["top"][3])
-    label(cell, "m3", (outp[0], OUTP_BUS[1] + 0.5, outp[2], outp[3] - CT_SIDE), "outp")
-    label(cell, "m3", (outn[0], outn[1] + CT_SIDE, outn[2], OUTN_BUS[0] - 0.5), "outn")
+    outp = box(cell, "m3", OUT_X[0], OUTP_BUS[0], OUT_X[1], OUTP_BUS[1] + OUT_STUB)
+    outn = box(cell, "m3", OUT_X[0], OUTN_BUS[0] - OUT_STUB, OUT_X[1], OUTN_BUS[1])
+    label(cell, "m3", outp, "outp")
+    label(cell, "m3", outn, "outn")
 
-    # tuning MIM bottom plates to the taps
-    for cap, tap in ((ct_top, TAP_TOP), (ct_low, TAP_LOW)):
-        x2 = cap["bottom"][2]
-        x1 = x2 - 2.0
-        y1, y2 = (tap[0], cap["bottom"][1]) if tap is TAP_TOP else (cap["bottom"][3], tap[1])
-        box(cell, "m3", x1, y1, x2, y2)
-        via_stack(cell, (x1, tap[0], x2, tap[1]), "m1", "m3")
     label(cell, "m1", vss_top, "vss")
 
     finish(cell)

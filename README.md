@@ -16,7 +16,7 @@ sense path down.
               │           │ mixer         ├───┬────■────bondwire──┐
   vcm (out, baseband      │ M1/M2 pair    │   │    outn           antenna
    common mode)           │ M3 tail (lo)  ├───┼─┬──■────bondwire──┘ 100 ohm
-  bbn ──┬──C──┬───────────┤ tuning C      │   │ │
+  bbn ──┬──C──┬───────────┤               │   │ │
         └─Rb──┘ gn        └───────────────┘   │ │
      ▲ dac d[5:0] (units sink through Rb)      │ │
      │                                   ┌────┴─┴────┐ lo (same node as M3)
@@ -30,7 +30,7 @@ driver must centre its outputs on vcm, which the replica bias sets.
 
 | Cell | Ports | Contents |
 |---|---|---|
-| mixer | bbp bbn gp gn lo outp outn vss | coupling MIMs, M1/M2 pair (ABBA, dummies), M3 tail switch, tuning MIMs |
+| mixer | bbp bbn gp gn lo outp outn vss | coupling MIMs, M1/M2 pair (ABBA, dummies), M3 tail switch |
 | bias | iref vcm nb vdd vss | replica of one pair device over a 1/32 tail-switch copy with the DAC's mid-code drop, vcm decoupling, native-follower nb buffer |
 | dac | bbp bbn gp gn d5..d0 nb vdd vss | res_high_po gate resistors, binary current units, 32-unit reference on gn |
 | sense | outp outn lo en sp sn vdd vss | AC coupling, LO-driven switches, enable switches, res_high_po and MIM filter |
@@ -104,9 +104,10 @@ corner.
 ## 3. Running it
 
 The project needs the sign-off command `signoff` (installed on the
-project's machines), ngspice 45 with XSPICE d_cosim, Verilator, the sky130A
-kit under `$PDK_ROOT`, GNU make and Python 3 with numpy, scipy, pytest and
-the klayout module. `signoff run` ends with one verdict line, and only
+project's machines), ngspice 45 with XSPICE d_cosim, Verilator, Icarus
+Verilog, OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and Yosys,
+the sky130A kit under `$PDK_ROOT`, GNU make and Python 3 with numpy, scipy,
+pytest, matplotlib and the klayout module. `signoff run` ends with one verdict line, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 stands in `signoff/pending`, which CI prints.
 
@@ -126,7 +127,11 @@ into `build/gds/` (never committed), and `make check` draws them first.
 `.ci/run` runs `make setup`, builds the d_cosim library from source, runs
 `make check`, prints the run time of each bench at each corner and prints
 `signoff/pending`. `make crossings` runs each block's shortest bench at the
-crossing corners outside CI and writes `doc/crossings.md`.
+crossing corners outside CI and writes `doc/crossings.md`. `make plots`
+runs the system bench at tt and the model bench at the four corners outside
+CI and draws the spectrum, calibration and PSD plots of the datasheet
+(`doc/datasheet.rst`), whose results tables are written by
+`scripts/results_table.py` from a sign-off run.
 `python3 scripts/layout_png.py` renders the layout pictures in `doc/` from
 `build/gds/`.
 
@@ -137,10 +142,11 @@ crossing corners outside CI and writes `doc/crossings.md`.
 | circuits/ | hand-written SPICE subcircuits, one block a file |
 | layout/ | klayout.db script of the drawn core (core.py and one module a drawn block) |
 | rtl/ | cal_search and its d_cosim wrapper |
-| benches/ | ngspice testbenches, and the locked package model |
-| caeltone/ | spectrum measurement used by the benches' post scripts |
+| benches/ | ngspice testbenches, the locked package model, the model's block decks (benches/model/) and the logic testbenches (benches/logic/) |
+| caeltone/ | spectrum measurement used by the benches' post scripts, the Python model and its bench |
+| flow/ | OpenROAD flow of the search on sky130_fd_sc_hd, with its constraints and timing script |
 | signoff/ | configurations, locked limits and the pending list |
 | crossings/ | configuration of the crossing corners, run by `make crossings` outside CI |
-| scripts/ | run-time table and layout pictures |
-| tests/ | pytest tests of the measurement, and the planted faults (tests/faults/) |
-| doc/ | architecture changes, design review, crossing runs, layout pictures and notes on design failures |
+| scripts/ | run-time table, datasheet tables and plots, layout pictures |
+| tests/ | pytest tests of the measurement and the model, and the planted faults (tests/faults/) |
+| doc/ | datasheet, architecture changes, design review, crossing runs, plots and notes on design failures |
