@@ -85,7 +85,7 @@ runtimes:
 # included, are collected in doc/crossings.md.
 CROSS_CONFIG  := crossings/crossings.toml
 CROSS_CORNERS := ff_hot_low,ss_cold_plow,ff_cold_phigh,tt_hot
-CROSS_BENCHES := upconvert startup bias_loop dac sense sense_settle preamp_loop preamp_start decide
+CROSS_BENCHES := upconvert startup bias_loop dac sense sense_settle preamp_loop preamp_start decide model
 
 crossings: all
 	rm -rf build/crossings

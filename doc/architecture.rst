@@ -227,7 +227,8 @@ where the built circuit departs from the changes above, and why.
    * - Drain tuning
      - No tuning MIM. Each drain carries 105 to 111 fF on chip (devices,
        sense coupling and wiring, extracted), and the sense phase reads
-       4.1 deg (ss_hot) to 19.2 deg (ff_cold).
+       4.1 deg (ss_hot) to 19.2 deg (ff_cold) at the corners and 8.2 to
+       14.7 deg at the crossings, inside the 0 to 60 deg window.
      - With the 5 by 5 um MIMs the drains carried 156 to 177 fF, and the
        model's PSD peak at ff_cold read -40.67 dBm/MHz against -41. The
        bitstream near DC reaches the gates undivided, so the PSD sits 1.4
