@@ -11,21 +11,21 @@ signoff sim exit status 0.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Conversion gain to the 4.5 GHz sideband | at least -12 | -9.7205 | dB | tt_hot | -9.7205 | -4.9902 | met on the schematic |
-| LO+3fbb product at 5.5 GHz, re 4.5 GHz sideband | at most -30 | -47.349 | dBc | ff_cold_phigh | -57.135 | -47.349 | met on the schematic |
-| Conversion gain (stretch) | at least -8 | -9.7205 | dB | tt_hot | -9.7205 | -4.9902 | missed on the schematic (stretch) |
+| Conversion gain to the 4.5 GHz sideband | at least -12 | -9.201 | dB | tt_hot | -9.201 | -4.1948 | met on the schematic |
+| LO+3fbb product at 5.5 GHz, re 4.5 GHz sideband | at most -30 | -42.573 | dBc | ff_cold_phigh | -52.301 | -42.573 | met on the schematic |
+| Conversion gain (stretch) | at least -8 | -9.201 | dB | tt_hot | -9.201 | -4.1948 | missed on the schematic (stretch) |
 
 Figures printed at each corner:
 
 ```
-upconvert ff_hot_low: idd_avg=-0.0012528, idd_ma=1.2528, gain_db=-9.1001, 
-im3_dbc=-57.135
-upconvert ss_cold_plow: idd_avg=-0.0010119, idd_ma=1.0119, gain_db=-7.9812, 
-im3_dbc=-51.279
-upconvert ff_cold_phigh: idd_avg=-0.00122, idd_ma=1.22, gain_db=-4.9902, 
-im3_dbc=-47.349
-upconvert tt_hot: idd_avg=-0.0012638, idd_ma=1.2638, gain_db=-9.7205, 
-im3_dbc=-56.665
+upconvert ff_hot_low: idd_avg=-0.0012526, idd_ma=1.2526, gain_db=-8.9028, 
+im3_dbc=-52.301
+upconvert ss_cold_plow: idd_avg=-0.0010117, idd_ma=1.0117, gain_db=-7.5177, 
+im3_dbc=-46.843
+upconvert ff_cold_phigh: idd_avg=-0.0012189, idd_ma=1.2189, gain_db=-4.1948, 
+im3_dbc=-42.573
+upconvert tt_hot: idd_avg=-0.0012637, idd_ma=1.2637, gain_db=-9.201, 
+im3_dbc=-51.963
 ```
 
 ## startup
@@ -34,27 +34,27 @@ signoff sim exit status 0.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| nb within 1 mV of its final value, from the supply ramp's end | at most 80 | 31.52 | ns | ff_hot_low | 21.517 | 31.52 | met on the schematic |
-| vcm within 1 mV of its final value, from the supply ramp's end | at most 80 | 45.017 | ns | tt_hot | 32.265 | 45.017 | met on the schematic |
-| Sense switch-side reference within 1 mV, from the supply ramp's end | at most 80 | 61.267 | ns | ff_cold_phigh | 41.015 | 61.267 | met on the schematic |
-| Gate difference at code 48 within a quarter LSB, from the supply ramp's end | at most 80 | 39.27 | ns | ff_hot_low | 24.515 | 39.27 | met on the schematic |
-| Sense output at code 48 within 0.12 mV, from the supply ramp's end | at most 80 | 57.767 | ns | tt_hot | 32.015 | 57.767 | met on the schematic |
+| nb within 1 mV of its final value, from the supply ramp's end | at most 80 | 31.515 | ns | ff_hot_low | 21.518 | 31.515 | met on the schematic |
+| vcm within 1 mV of its final value, from the supply ramp's end | at most 80 | 45.011 | ns | tt_hot | 32.265 | 45.011 | met on the schematic |
+| Sense switch-side reference within 1 mV, from the supply ramp's end | at most 80 | 62.018 | ns | ff_cold_phigh | 41.265 | 62.018 | met on the schematic |
+| Gate difference at code 48 within a quarter LSB, from the supply ramp's end | at most 80 | 39.265 | ns | ff_hot_low | 24.515 | 39.265 | met on the schematic |
+| Sense output at code 48 within 0.12 mV, from the supply ramp's end | at most 80 | 51.761 | ns | tt_hot | 28.268 | 51.761 | met on the schematic |
 
 Figures printed at each corner:
 
 ```
-startup ff_hot_low: strobe_samples=81, nb_settle_ns=31.52, 
-vcm_settle_ns=44.02, vref_settle_ns=45.77, iref_settle_ns=30.27, 
-gate_settle_ns=39.27, sense_settle_ns=40.02, gate_final_mv=-11.111
+startup ff_hot_low: strobe_samples=81, nb_settle_ns=31.515, 
+vcm_settle_ns=44.015, vref_settle_ns=46.515, iref_settle_ns=30.265, 
+gate_settle_ns=39.265, sense_settle_ns=37.265, gate_final_mv=-10.988
 startup ss_cold_plow: strobe_samples=81, nb_settle_ns=24.765, 
-vcm_settle_ns=32.265, vref_settle_ns=41.015, iref_settle_ns=23.265, 
-gate_settle_ns=24.515, sense_settle_ns=32.015, gate_final_mv=-7.7945
-startup ff_cold_phigh: strobe_samples=81, nb_settle_ns=21.517, 
-vcm_settle_ns=36.017, vref_settle_ns=61.267, iref_settle_ns=21.017, 
-gate_settle_ns=30.767, sense_settle_ns=32.517, gate_final_mv=-13.85
-startup tt_hot: strobe_samples=81, nb_settle_ns=30.517, vcm_settle_ns=45.017, 
-vref_settle_ns=56.767, iref_settle_ns=30.517, gate_settle_ns=29.517, 
-sense_settle_ns=57.767, gate_final_mv=-11.261
+vcm_settle_ns=32.265, vref_settle_ns=41.265, iref_settle_ns=23.265, 
+gate_settle_ns=24.515, sense_settle_ns=29.765, gate_final_mv=-7.6817
+startup ff_cold_phigh: strobe_samples=81, nb_settle_ns=21.518, 
+vcm_settle_ns=36.018, vref_settle_ns=62.018, iref_settle_ns=21.018, 
+gate_settle_ns=30.268, sense_settle_ns=28.268, gate_final_mv=-13.488
+startup tt_hot: strobe_samples=81, nb_settle_ns=30.512, vcm_settle_ns=45.011, 
+vref_settle_ns=57.511, iref_settle_ns=30.512, gate_settle_ns=29.512, 
+sense_settle_ns=51.761, gate_final_mv=-11.118
 ```
 
 ## bias_loop
@@ -122,43 +122,43 @@ signoff sim exit status 0.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Sense output per LSB about mid-code, positive for the wiring of the top level | at least 0.3 | 0.51031 | mV | ss_cold_plow | 0.51031 | 1.4799 | met on the schematic |
+| Sense output per LSB about mid-code, positive for the wiring of the top level | at least 0.3 | 0.37255 | mV | ss_cold_plow | 0.37255 | 0.94133 | met on the schematic |
 
 Figures printed at each corner:
 
 ```
 sense ff_hot_low: tsupply=9.99e-09, ts1=1.602e-07, ts2=3.0023e-07, 
-ts3=4.4023e-07, v32=-6.1607e-05, v33=0.00050752, v32b=-6.1628e-05, 
-v31=-0.0007783, sense_lsb_mv=0.64291, sense_up_mv=0.56912, 
-sense_down_mv=0.56915, sense_carry_mv=0.71667, sense_mid_mv=-0.061628, 
-xc33=-7.897e-05, xs33=0.00045474, xc31=0.00036767, xs31=-0.00047501, 
-dc33=-0.00026427, ds33=0.00057188, dc31=0.00054927, ds31=-0.00054317, 
-alc=-0.21019, als=0.45662, sense_phase_deg=-0.94149, drain_phase_deg=-11.397, 
-drain_lsb_mv=1.3803
+ts3=4.4023e-07, v32=-8.0729e-05, v33=0.00033514, v32b=-8.0745e-05, 
+v31=-0.00060414, sense_lsb_mv=0.46964, sense_up_mv=0.41587, 
+sense_down_mv=0.41588, sense_carry_mv=0.5234, sense_mid_mv=-0.080745, 
+xc33=4.3998e-05, xs33=0.00039598, xc31=0.00021881, xs31=-0.00044556, 
+dc33=-9.8004e-05, ds33=0.00052549, dc31=0.00034697, ds31=-0.00055336, 
+alc=-0.21018, als=0.4566, sense_phase_deg=12.982, drain_phase_deg=2.3031, 
+drain_lsb_mv=1.167
 sense ss_cold_plow: tsupply=9.99e-09, ts1=1.6025e-07, ts2=3.0032e-07, 
-ts3=4.4032e-07, v32=-5.0427e-05, v33=0.00046826, v32b=-5.0451e-05, 
-v31=-0.00055235, sense_lsb_mv=0.51031, sense_up_mv=0.51869, 
-sense_down_mv=0.51872, sense_carry_mv=0.5019, sense_mid_mv=-0.050451, 
-xc33=-0.00011125, xs33=0.00036773, xc31=0.00026257, xs31=-0.0003075, 
-dc33=-0.00028407, ds33=0.00045321, dc31=0.00038544, ds31=-0.00033529, 
-alc=-0.20696, als=0.45849, sense_phase_deg=-4.6753, drain_phase_deg=-16.04, 
-drain_lsb_mv=1.0344
+ts3=4.4032e-07, v32=-6.4888e-05, v33=0.00031411, v32b=-6.4909e-05, 
+v31=-0.00043098, sense_lsb_mv=0.37255, sense_up_mv=0.379, 
+sense_down_mv=0.37902, sense_carry_mv=0.36608, sense_mid_mv=-0.064909, 
+xc33=7.6516e-07, xs33=0.00032911, xc31=0.00015861, xs31=-0.00029402, 
+dc33=-0.00013463, ds33=0.00043272, dc31=0.00024509, ds31=-0.00035388, 
+alc=-0.20695, als=0.45848, sense_phase_deg=10.079, drain_phase_deg=-1.4745, 
+drain_lsb_mv=0.87346
 sense ff_cold_phigh: tsupply=9.99e-09, ts1=1.6017e-07, ts2=3.0021e-07, 
-ts3=4.4021e-07, v32=-3.7635e-05, v33=0.0013052, v32b=-3.7666e-05, 
-v31=-0.0016545, sense_lsb_mv=1.4799, sense_up_mv=1.3429, 
-sense_down_mv=1.3429, sense_carry_mv=1.6168, sense_mid_mv=-0.037666, 
-xc33=-0.00053871, xs33=0.00095198, xc31=0.00071591, xs31=-0.0012241, 
-dc33=-0.00084188, ds33=0.001095, dc31=0.0010364, ds31=-0.0014259, 
-alc=-0.2581, als=0.55806, sense_phase_deg=-5.1447, drain_phase_deg=-11.87, 
-drain_lsb_mv=3.1437
+ts3=4.4021e-07, v32=-6.1598e-05, v33=0.00082454, v32b=-6.1619e-05, 
+v31=-0.0010581, sense_lsb_mv=0.94133, sense_up_mv=0.88614, 
+sense_down_mv=0.88616, sense_carry_mv=0.99651, sense_mid_mv=-0.061619, 
+xc33=-0.00012293, xs33=0.00086453, xc31=0.00023052, xs31=-0.0011085, 
+dc33=-0.00033105, ds33=0.0010629, dc31=0.00042729, ds31=-0.0013849, 
+alc=-0.25809, als=0.55803, sense_phase_deg=14.664, drain_phase_deg=7.6071, 
+drain_lsb_mv=2.5625
 sense tt_hot: tsupply=9.99e-09, ts1=1.602e-07, ts2=3.0023e-07, 
-ts3=4.4023e-07, v32=-4.1354e-05, v33=0.00054862, v32b=-4.1534e-05, 
-v31=-0.00081486, sense_lsb_mv=0.68174, sense_up_mv=0.58997, 
-sense_down_mv=0.59015, sense_carry_mv=0.77333, sense_mid_mv=-0.041534, 
-xc33=-0.00015592, xs33=0.00043993, xc31=0.00043402, xs31=-0.0004617, 
-dc33=-0.00031458, ds33=0.00052456, dc31=0.00059624, ds31=-0.00051282, 
-alc=-0.23345, als=0.50756, sense_phase_deg=-8.4965, drain_phase_deg=-16.583, 
-drain_lsb_mv=1.3805
+ts3=4.4023e-07, v32=-7.0096e-05, v33=0.00035036, v32b=-7.0214e-05, 
+v31=-0.00061153, sense_lsb_mv=0.48094, sense_up_mv=0.42046, 
+sense_down_mv=0.42057, sense_carry_mv=0.54131, sense_mid_mv=-0.070214, 
+xc33=-2.3879e-06, xs33=0.00038969, xc31=0.00024536, xs31=-0.00044558, 
+dc33=-0.00011949, ds33=0.00048955, dc31=0.00035532, ds31=-0.00054122, 
+alc=-0.23344, als=0.50754, sense_phase_deg=8.179, drain_phase_deg=-0.033348, 
+drain_lsb_mv=1.1349
 ```
 
 ## sense_settle
@@ -167,28 +167,28 @@ signoff sim exit status 0.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Sense output settles to 1/32 of a 16-LSB code step | at most 8 | 2.5421 | cycles | ff_cold_phigh | 1.6557 | 2.5421 | met on the schematic |
-| Sense output settles to 1/64 of a 16-LSB code step within a slot's auto-zero | at most 5 | 2.8919 | cycles | ff_cold_phigh | 1.904 | 2.8919 | met on the schematic |
+| Sense output settles to 1/32 of a 16-LSB code step | at most 8 | 2.5336 | cycles | ff_cold_phigh | 1.6553 | 2.5336 | met on the schematic |
+| Sense output settles to 1/64 of a 16-LSB code step within a slot's auto-zero | at most 5 | 2.8796 | cycles | ff_cold_phigh | 1.9099 | 2.8796 | met on the schematic |
 
 Figures printed at each corner:
 
 ```
 sense_settle ff_hot_low: tsupply=9.99e-09, tstep=1.602e-07, 
-vbefore=-6.1616e-05, vfinal=0.0092516, vrefpre=0.47762, 
-settle_step_mv=9.3132, settle_cycles=1.8887, slot_settle_cycles=2.156, 
-vref_mv=477.62, vref_settle_ns=46.219, zero_settle_ns=38.817
+vbefore=-8.0739e-05, vfinal=0.0067107, vrefpre=0.47762, 
+settle_step_mv=6.7914, settle_cycles=1.8866, slot_settle_cycles=2.1557, 
+vref_mv=477.62, vref_settle_ns=46.916, zero_settle_ns=35.776
 sense_settle ss_cold_plow: tsupply=9.99e-09, tstep=1.6025e-07, 
-vbefore=-5.0489e-05, vfinal=0.0080302, vrefpre=0.47525, 
-settle_step_mv=8.0807, settle_cycles=1.6557, slot_settle_cycles=1.904, 
-vref_mv=475.25, vref_settle_ns=39.89, zero_settle_ns=41.553
+vbefore=-6.4897e-05, vfinal=0.0058705, vrefpre=0.47525, 
+settle_step_mv=5.9354, settle_cycles=1.6553, slot_settle_cycles=1.9099, 
+vref_mv=475.25, vref_settle_ns=40.02, zero_settle_ns=38.717
 sense_settle ff_cold_phigh: tsupply=9.99e-09, tstep=1.6017e-07, 
-vbefore=-3.7636e-05, vfinal=0.021233, vrefpre=0.56695, settle_step_mv=21.271, 
-settle_cycles=2.5421, slot_settle_cycles=2.8919, vref_mv=566.95, 
-vref_settle_ns=61.552, zero_settle_ns=47.599
-sense_settle tt_hot: tsupply=9.99e-09, tstep=1.602e-07, vbefore=-4.1399e-05, 
-vfinal=0.009682, vrefpre=0.5271, settle_step_mv=9.7234, settle_cycles=2.3412, 
-slot_settle_cycles=2.6657, vref_mv=527.1, vref_settle_ns=57.019, 
-zero_settle_ns=42.757
+vbefore=-6.1608e-05, vfinal=0.014058, vrefpre=0.56695, settle_step_mv=14.119, 
+settle_cycles=2.5336, slot_settle_cycles=2.8796, vref_mv=566.95, 
+vref_settle_ns=61.891, zero_settle_ns=42.456
+sense_settle tt_hot: tsupply=9.99e-09, tstep=1.602e-07, vbefore=-7.0124e-05, 
+vfinal=0.0068996, vrefpre=0.52714, settle_step_mv=6.9698, 
+settle_cycles=2.3365, slot_settle_cycles=2.6619, vref_mv=527.14, 
+vref_settle_ns=57.78, zero_settle_ns=23.88
 ```
 
 ## preamp_loop
@@ -283,5 +283,46 @@ h6=1.8, h7=1.8, decide_wrong=0, diff1_mv=9.3352, diff2_mv=-9.3148,
 diff3_mv=133.23, diff4_mv=-9.3218, diff5_mv=-133.13, diff6_mv=9.3218, 
 diff7_mv=133.13, cm1_v=0.69364, cm2_v=0.69765, cm3_v=0.69366, cm4_v=0.69362, 
 cm5_v=0.6977, cm6_v=0.69362, cm7_v=0.6977, diff7_final_mv=137.57 and 3 more
+```
+
+## model
+
+Run after make crossings had finished, with the same command and corners
+(signoff sim crossings/crossings.toml model --corner
+ff_cold_phigh,ff_hot_low,ss_cold_plow,tt_hot --samples 0), before model
+joined the make target's bench list. Its exit status was not recorded.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Peak output PSD, 500 Mb/s pseudo-random bitstream (model) | at most -41 | -41.842 | dBm/MHz | ff_cold_phigh | -47.11 | -41.842 | met on the schematic |
+| Model against transistors, conversion gain at the same corner | at most 1 | 0.066896 | dB | ss_cold_plow | 0.02836 | 0.066896 | met on the schematic |
+
+Figures printed at each corner:
+
+```
+model ff_cold_phigh: model_gain_db=-4.1664, model_im3_dbc=-53.482, 
+model_ft_dbc=-36.079, switching_lo=0.59513, switching_mean=0.59221, 
+pair_gm_ms=20.481, gate_amplitude_mv=79.91, chip_cap_ff=106.44, 
+lsb_mv=0.87287, residual_mv=0.87833, noise_dbm_mhz=-100.84, 
+psd_peak_dbm_mhz=-41.842, psd_peak_ghz=4.0005, transistor_gain_db=-4.1948, 
+transistor_im3_dbc=-42.573, gain_error_db=0.02836
+model ff_hot_low: model_gain_db=-8.8362, model_im3_dbc=-56.702, 
+model_ft_dbc=-38.142, switching_lo=0.55303, switching_mean=0.5956, 
+pair_gm_ms=12.849, gate_amplitude_mv=80.818, chip_cap_ff=103.35, 
+lsb_mv=0.69033, residual_mv=0.70873, noise_dbm_mhz=-100.97, 
+psd_peak_dbm_mhz=-46.634, psd_peak_ghz=4.0005, transistor_gain_db=-8.9028, 
+transistor_im3_dbc=-52.301, gain_error_db=0.066587
+model ss_cold_plow: model_gain_db=-7.5846, model_im3_dbc=-51.453, 
+model_ft_dbc=-40.795, switching_lo=0.55632, switching_mean=0.5988, 
+pair_gm_ms=14.414, gate_amplitude_mv=81.908, chip_cap_ff=109.74, 
+lsb_mv=0.48426, residual_mv=0.52416, noise_dbm_mhz=-102.06, 
+psd_peak_dbm_mhz=-45.444, psd_peak_ghz=4.0005, transistor_gain_db=-7.5177, 
+transistor_im3_dbc=-46.843, gain_error_db=0.066896
+model tt_hot: model_gain_db=-9.1583, model_im3_dbc=-59.985, 
+model_ft_dbc=-38.171, switching_lo=0.54758, switching_mean=0.62037, 
+pair_gm_ms=11.911, gate_amplitude_mv=81.588, chip_cap_ff=105.4, 
+lsb_mv=0.69663, residual_mv=0.72861, noise_dbm_mhz=-100.66, 
+psd_peak_dbm_mhz=-47.11, psd_peak_ghz=4.0005, transistor_gain_db=-9.201, 
+transistor_im3_dbc=-51.963, gain_error_db=0.042716
 ```
 
