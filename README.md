@@ -41,65 +41,72 @@ driver must centre its outputs on vcm, which the replica bias sets.
 
 ## 2. Results
 
-Every figure below comes from one `.ci/run` on a clean clone of this
-project on 2026-12-23 (empty HOME, CI=true), which ran `signoff run` whole on
-each configuration in `signoff/`. mixer, dac and sense are simulated from
-their extracted layouts (capacitance only) in every configuration, and the
-other blocks from their schematics with estimated wire loads. CI prints the
-whole tables (`build/signoff/NAME/spec/table.md`) and `signoff/pending`.
+Every figure below comes from one `.ci/run` on a clean clone of commit
+0f23142 on 2026-12-23 (empty HOME, CI=true), which ran `signoff run` whole
+on each configuration in `signoff/`. mixer, dac and sense are simulated
+from their extracted layouts (capacitance only) in every configuration,
+and the other blocks from their schematics with estimated wire loads. The
+datasheet (`doc/datasheet.rst`) gives every row at every corner, and CI
+prints the whole tables (`build/signoff/NAME/spec/table.md`) and
+`signoff/pending`.
 
 The specification's rows, and the project's own, give the following worst
 figures.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
-| main_typical (system gain, tt) | at least -12 dB | -8.28 dB | tt |
-| main (system gain) | at least -12 dB | -10.04 dB (-4.82 dB at ff_cold) | ss_hot |
-| conversion_gain (upconvert) | at least -12 dB | -10.00 dB (-4.78 dB at ff_cold) | ss_hot |
-| lo_feedthrough, 16 runs | at most -25 dBc | -34.92 dBc | ss_hot sample 3 |
-| lo_feedthrough_precal (printed) | | -25.95 dBc | ss_cold sample 3 |
+| main_typical (system gain, tt) | at least -12 dB | -7.61 dB | tt |
+| main (system gain) | at least -12 dB | -8.87 dB (-4.45 dB at ff_cold) | ss_hot |
+| conversion_gain (upconvert) | at least -12 dB | -8.96 dB (-4.49 dB at ff_cold) | ss_hot |
+| lo_feedthrough, 16 runs | at most -25 dBc | -41.7 dBc | ss_hot sample 1 |
+| lo_feedthrough_precal (printed) | | -27.1 dBc | ff_cold sample 2 |
 | calibration_cycles | at most 48 | 45 | every run |
 | supply_current | at most 3 mA | 1.44 mA | tt |
-| lo_plus_3fbb | at most -30 dBc | -47.0 dBc | ff_cold |
+| lo_plus_3fbb | at most -30 dBc | -42.9 dBc | ff_cold |
+| psd_peak (model) | at most -41 dBm/MHz | -42.16 dBm/MHz | ff_cold |
+| model_agreement | at most 1 dB | 0.08 dB | ss_cold |
 | preamp_stability | at least 60 deg | 107.1 deg | ss_hot |
+| logic_bench, logic_cases, reset_unknowns | 0, at least 64, 0 | 0, 134, 0 | one corner |
+| route_violations, setup and hold slack slow and fast | 0, at least 0 ns | 0; 13.59, 0.163, 15.37, 0.112 ns | flow corners |
 | chain_decisions, preamp_decisions (own) | 0 wrong | 0 | every corner |
+| sense_per_lsb (own) | at least 0.3 mV | 0.49 mV | ss_hot |
 | preamp_start_up (own) | at most 100 ns | 86.5 ns | ss_hot |
-| start_up_nb, _vcm, _vref, _gates, _sense (own) | at most 80 ns | 27.5, 46.8, 72.8, 45.0, 74.5 ns | ss_cold, ss_cold, ss_hot, ss_hot, ss_hot |
+| start_up_nb, _vcm, _vref, _gates, _sense (own) | at most 80 ns | 27.5, 46.8, 73.5, 45.0, 67.3 ns | ss_cold, ss_cold, ss_hot, ss_hot, ss_hot |
 | bias_nb_stability, bias_vcm_stability (own) | at least 60 deg | 67.6, 72.7 deg | ff_cold |
-| sense_per_lsb (own) | at least 0.3 mV | 0.70 mV | ss_hot |
 | gate_dc_ratio (own) | at least 0.95 | 1.00 | tt |
-| psd_peak, model_agreement | | not built | model |
-| logic and flow rows | | not built | |
 
 The drawn blocks and their own configurations give the following figures.
 
 | Cell | Locked row | Worst figure | Where | Area | Extracted wiring | DRC, LVS |
 |---|---|---|---|---|---|---|
-| mixer | conversion_gain, at least -12 dB | -9.61 dB | ss_hot | 2735 um2 | 247 fF | clean, matched |
+| mixer | conversion_gain, at least -12 dB | -9.39 dB | ss_hot | 2388 um2 | 239 fF | clean, matched |
 | dac | dac_span, at least 13.5 mV | 19.93 mV | ss_cold | 4551 um2 | 492 fF | clean, matched |
 | sense | sense_settling, at most 8 cycles | 2.60 | ss_hot | 2638 um2 | 130 fF | clean, matched |
 | sense (own) | sense_slot_settling, at most 5 cycles | 3.02 | ss_hot | | | |
 
 In the mixer's own configuration the blocks around it are schematics, so
-its gain is higher than in the top-level one. Both planted faults of
-`signoff/dac.toml` fail their items (the span bench and LVS). The layouts
-are drawn in `doc/layout_mixer.png`, `doc/layout_dac.png` and
-`doc/layout_sense.png` (`make layout`, then `python3
-scripts/layout_png.py`).
+its gain differs from the top-level one. Four planted faults stand in the
+configurations, and each fails its item: a circuit slip in the bias
+(the replica at half width, caught by psd_peak through the model) and a
+logic slip in the search (the strobe a cycle early, caught by the logic
+bench) in `signoff/caeltone.toml`, and a circuit slip (the nb reference at
+twice its width, caught by the span bench) and a layout slip (the DAC's
+unit map with half the MSB units, caught by LVS) in `signoff/dac.toml`.
+The layouts are drawn in `doc/layout_mixer.png`, `doc/layout_dac.png` and
+`doc/layout_sense.png`.
 
-With every drawn block extracted, conversion gain at ss_hot reads -10.00 dB
-(upconvert) and -10.04 dB (system), at the design window's -10 dB floor and
-0.04 dB under it in the system bench, and -10.10 dB in ss_hot sample 3. The peak
-drain-source voltage of the pair is 1.88 V at tt and 2.10 V at ff_cold,
-above the 1.8 V rating of nfet_01v8 (vds_pair_peak_v). The crossings are
-recorded in `doc/crossings.md` (`make crossings`, 2026-12-23), where every
-row held, conversion gain reading -9.72 dB at its worst (tt at 125 C) and
-the smaller DAC half-span 15.0 mV (ss, 1.62 V, -40 C, passives low). The
-sense phase reads -16.2 deg (ss_hot) to 4.9 deg (ff_cold) at the corners
-and -8.5 to -0.9 deg at the crossings, outside the plan's 0 to 60 deg
-window, and stands in `signoff/pending`. The whole check took 5407 s on 8 cores, against the 30-minute aim
-(open item ci-time), and CI prints the run time of each bench at each
-corner.
+The drain tuning MIMs were removed after the model bench read the PSD peak
+at -40.67 dBm/MHz at ff_cold. The drains now carry 105 to 111 fF a side,
+and the sense phase reads 4.1 deg (ss_hot) to 19.2 deg (ff_cold) at the
+corners and 8.2 to 14.7 deg at the crossings. The peak drain-source
+voltage of the pair is 1.90 V at tt and 2.13 V at ff_cold, above the 1.8 V
+rating of nfet_01v8 (vds_pair_peak_v). The crossings are recorded in
+`doc/crossings.md` (`make crossings`, 2026-12-23), where every row held,
+conversion gain reading -9.20 dB at its worst (tt at 125 C), the PSD
+-41.84 dBm/MHz (ff, 1.98 V, -40 C, passives high) and the sense output per
+LSB 0.37 mV (ss, 1.62 V, -40 C, passives low). The whole check took 7464 s on 8 cores,
+against the 30-minute aim (open item ci-time), and CI prints the run time
+of each bench at each corner. All four configurations ended SIGNOFF PASS.
 
 ## 3. Running it
 

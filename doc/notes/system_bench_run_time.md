@@ -22,3 +22,8 @@ from the real edges that the specification asks for, so none was kept. The
 sense_settle bench moved to the sense configuration, and the dac bench to
 the dac configuration, so the top-level configuration no longer runs them
 twice. CI's own run time stays in `signoff/pending` as unmet.
+
+The CI run of 0f23142, with the model, logic and flow benches and two more
+faults in the top-level configuration, took 7464 s for the whole check. Its
+system runs took 1570 to 2190 s each, longer than before because the
+crossing runs shared the machine during the first wave.
