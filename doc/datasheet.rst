@@ -286,7 +286,7 @@ nominal and mismatch samples alike, against at most 48. With nominal
 devices the pair has no offset, so the search ends at mid-code and the
 feedthrough is the circuit's own (-51.0 dBc at ss_hot to -54.4 dBc at
 ff_cold). The mismatch samples (three a corner, fixed seeds) start from
--27.7 to -38.0 dBc before calibration and end at -41.7 dBc or lower
+-27.1 to -38.0 dBc before calibration and end at -41.7 dBc or lower
 after it, against at most -25 dBc (row lo_feedthrough) and the -35 dBc
 stretch row.
 
