@@ -283,7 +283,7 @@ def output_psd(bits, level, offset, switching, z_antenna, noise=0.0, shaping=Non
         if order < 0:
             term = np.conj(term)
         shifted = lines - order * lo_lines
-        baseband = level * spectrum[shifted % count] * pulse(shifted / repeat)
+        baseband = level * spectrum[shifted % count] * pulse(shifted / repeat, period=1 / bit_rate)
         if shaping is not None:
             baseband = baseband * shaping(shifted / repeat)
         baseband = np.where(shifted == 0, baseband + offset, baseband)
