@@ -123,22 +123,51 @@ def switched_transconductance(time, current, gate, plus, minus, harmonics=HARMON
 # ============================================================================
 
 def odd_transfer(gate, current):
-    """Odd part of the pair's DC transfer, as a function of differential gate voltage."""
+    """Odd part of the pair's transfer, as a function of differential gate voltage.
+
+    current may be complex, as the LO term of a switched transfer is.
+    """
     gate = np.asarray(gate, dtype=float)
-    current = np.asarray(current, dtype=float)
+    current = np.asarray(current)
+    current = current.astype(complex if np.iscomplexobj(current) else float)
+    if len(gate) != len(current):
+        raise MeasureError(f"{len(gate)} gate voltages for {len(current)} currents")
     order = np.argsort(gate)
     gate, current = gate[order], current[order]
     if len(gate) < 8 or gate[0] >= 0 or gate[-1] <= 0:
         raise MeasureError("the pair sweep does not straddle zero")
     reach = min(-gate[0], gate[-1])
 
+    def interpolate(v):
+        if np.iscomplexobj(current):
+            return np.interp(v, gate, current.real) + 1j * np.interp(v, gate, current.imag)
+        return np.interp(v, gate, current)
+
     def transfer(v):
         v = np.asarray(v, dtype=float)
         if np.any(np.abs(v) > reach):
             raise MeasureError(f"the pair sweep reaches {reach * 1e3:.1f} mV, less than asked")
-        return 0.5 * (np.interp(v, gate, current) - np.interp(-v, gate, current))
+        return 0.5 * (interpolate(v) - interpolate(-v))
 
     return transfer, reach
+
+
+def switched_transfer(time, current, gate, start, stop):
+    """LO term of the drain current in each LO period of a slow gate sweep.
+
+    Returns the mean differential gate voltage of each period and the
+    one-sided complex LO term of the current over it, so the tail's
+    on-resistance and its waveform over the period are inside the transfer.
+    """
+    periods = (stop - start) * LO
+    if round(periods) < 8 or abs(periods - round(periods)) > 1e-6:
+        raise MeasureError(f"sweep {start:.6g} to {stop:.6g} s is not at least 8 whole LO periods")
+    edges = start + np.arange(int(round(periods)) + 1) / LO
+    gate_mean = np.array([fourier_terms(time, gate, first, last, LO, 0)[0].real
+                          for first, last in zip(edges[:-1], edges[1:])])
+    term = np.array([fourier_terms(time, current, first, last, LO, 1)[1]
+                     for first, last in zip(edges[:-1], edges[1:])])
+    return gate_mean, term
 
 
 def small_signal(transfer, step=2e-3):
@@ -146,10 +175,13 @@ def small_signal(transfer, step=2e-3):
 
 
 def tone_harmonics(transfer, amplitude, orders=(1, 3)):
-    """Sine amplitudes of the output for a sine of this amplitude at the input."""
+    """Sine amplitudes of the output for a sine of this amplitude at the input.
+
+    A complex transfer gives complex amplitudes.
+    """
     theta = 2 * math.pi * np.arange(4096) / 4096
     output = transfer(amplitude * np.sin(theta))
-    return {n: float(2 * np.mean(output * np.sin(n * theta))) for n in orders}
+    return {n: 2 * np.mean(output * np.sin(n * theta)) for n in orders}
 
 
 def two_sided(frequency, response):

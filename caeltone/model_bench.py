@@ -32,6 +32,7 @@ TONE_WINDOW  = (60e-9, 80e-9)
 NORTON_PLUS  = (62e-9, 66e-9)
 NORTON_MINUS = (68e-9, 72e-9)
 PAIR_SWEEP   = (60e-9, 120e-9)
+TAIL_SWEEP   = (61e-9, 119e-9)
 DAC_FIRST    = 200e-9
 DAC_CODE     = 40e-9
 DAC_READ     = 5e-9
@@ -166,10 +167,17 @@ def block_figures(folder):
     levels = dac_levels(read_raw(folder / "dac" / "dac.raw"))
     residual = model.worst_residual(levels)
 
+    # LO term of the pair transfer through the switched tail
+    switched = read_raw(folder / "switched" / "switched.raw")
+    gate, lo_term = model.switched_transfer(switched.time, switched.vector("idiff"),
+                                            switched.vector("vgate"), *TAIL_SWEEP)
+    lo_transfer, _ = model.odd_transfer(gate, lo_term)
+    product = model.tone_harmonics(lo_transfer, gate_amplitude)
+
     z_lo, z_sideband, z_product = (z_antenna(f) for f in (model.LO, model.LO + model.TONE,
                                                           model.LO + 3 * model.TONE))
     figures["model_gain_db"] = model.conversion_gain_db(z_sideband, switching[1], tone[1], gate_amplitude)
-    figures["model_im3_dbc"] = model.product_dbc(z_product, z_sideband, tone[3], tone[1])
+    figures["model_im3_dbc"] = model.product_dbc(z_product, z_sideband, product[3], product[1])
     figures["model_ft_dbc"] = model.feedthrough_dbc(z_lo, z_sideband, transconductance, residual, tone[1])
     figures["switching_lo"] = abs(switching[1])
     figures["switching_mean"] = abs(switching[0])
@@ -213,7 +221,7 @@ def environment(name):
 
 def run(folder, header, netlist):
     decks = write_decks(folder, header, netlist)
-    order = ["tone", "norton", "dac", "pair", "network"]
+    order = ["tone", "switched", "norton", "dac", "pair", "network"]
     missing = set(order) - set(decks)
     if missing:
         raise MeasureError(f"missing decks: {', '.join(sorted(missing))}")
@@ -224,7 +232,12 @@ def run(folder, header, netlist):
     figures = block_figures(folder)
     figures.update(tone_figures(folder))
     figures["gain_error_db"] = abs(figures["model_gain_db"] - figures["transistor_gain_db"])
-    return figures
+    figures["im3_error_db"] = figures["model_im3_dbc"] - figures["transistor_im3_dbc"]
+
+    # model and transistor figures side by side
+    first = ["model_gain_db", "transistor_gain_db", "gain_error_db",
+             "model_im3_dbc", "transistor_im3_dbc", "im3_error_db"]
+    return {name: figures[name] for name in first + [name for name in figures if name not in first]}
 
 
 def main(argv=None):

@@ -162,6 +162,99 @@ def test_product_against_the_sideband():
 
 
 # ============================================================================
+# Pair transfer through the switched tail
+# ============================================================================
+
+PERIOD  = 1 / model.LO
+SAMPLES = 800                 # raw samples a LO period
+
+
+def window_term(first, last):
+    """LO term of a window that is 1 from phase first to last of the period."""
+    return (np.exp(-2j * math.pi * first) - np.exp(-2j * math.pi * last)) / (1j * math.pi)
+
+
+def switched_sweep(pair, periods=400, span=0.3):
+    """Drain current of a pair whose transfer pair(v, phase) follows the LO.
+
+    The gate ramps over span during the window and carries a LO ripple, as
+    the kickback of the tail leaves it.
+    """
+    time = np.arange((periods + 2) * SAMPLES + 1) * PERIOD / SAMPLES
+    ramp = span * (time / time[-1] - 0.5)
+    phase = (time * model.LO) % 1
+    gate = ramp + 2e-3 * np.sin(2 * math.pi * phase)
+    return time, pair(ramp, phase), gate, (PERIOD, (periods + 1) * PERIOD)
+
+
+def test_switched_transfer_of_a_square_switch():
+    time, current, gate, window = switched_sweep(lambda v, phase: 8e-3 * v * (phase < 0.5))
+    gate_mean, term = model.switched_transfer(time, current, gate, *window)
+    assert len(gate_mean) == 400
+    assert np.all(np.diff(gate_mean) > 0)
+
+    # on while the LO is high, so the term lags the LO by 90 deg
+    transfer, _ = model.odd_transfer(gate_mean, term)
+    gm = transfer(np.array([0.01, 0.05, 0.1])) / np.array([0.01, 0.05, 0.1])
+    assert np.abs(gm) == pytest.approx(8e-3 * 2 / math.pi, rel=1e-3)
+    assert np.degrees(np.angle(gm)) == pytest.approx(-90, abs=1)
+
+
+# Cubic of the pair with the tail on, and a stronger cubic over the turn-off,
+# where the tail node rises and the pair runs at a small current.
+GM, ON_CUBIC, EDGE_CUBIC = 8e-3, 0.4, 1.2
+
+
+def turn_off_pair(v, phase):
+    on = (GM * v - ON_CUBIC * v ** 3) * (phase < 0.5)
+    edge = -EDGE_CUBIC * v ** 3 * ((phase >= 0.5) & (phase < 0.625))
+    return on + edge
+
+
+def test_product_carries_the_phase_of_the_turn_off():
+    time, current, gate, window = switched_sweep(turn_off_pair)
+    gate_mean, term = model.switched_transfer(time, current, gate, *window)
+    transfer, _ = model.odd_transfer(gate_mean, term)
+    amplitude = 0.0912
+    product = model.tone_harmonics(transfer, amplitude)
+
+    # sin^3 = (3 sin - sin 3)/4, each cubic at its own LO term
+    on, edge = window_term(0, 0.5), window_term(0.5, 0.625)
+    first = on * (GM * amplitude - 0.75 * ON_CUBIC * amplitude ** 3) - edge * 0.75 * EDGE_CUBIC * amplitude ** 3
+    third = 0.25 * (on * ON_CUBIC + edge * EDGE_CUBIC) * amplitude ** 3
+    assert abs(product[1]) == pytest.approx(abs(first), rel=1e-3)
+    assert product[3] / product[1] == pytest.approx(third / first, rel=1e-2)
+
+    # the two cubics partly cancel, so adding them in phase is 10.5 dB out
+    in_phase = abs(on) * 0.25 * (ON_CUBIC + EDGE_CUBIC) * amplitude ** 3
+    assert 20 * math.log10(in_phase / abs(third)) > 10
+
+
+def test_switched_transfer_needs_whole_periods_inside_the_data():
+    time, current, gate, window = switched_sweep(turn_off_pair, periods=20)
+    with pytest.raises(MeasureError):
+        model.switched_transfer(time, current, gate, window[0], window[1] - 0.3 * PERIOD)
+    with pytest.raises(MeasureError):
+        model.switched_transfer(time, current, gate, window[0], window[0] + 4 * PERIOD)
+    with pytest.raises(MeasureError):
+        model.switched_transfer(time, current, gate, window[0], window[1] + 2 * PERIOD)
+
+
+def test_switched_sweep_must_reach_the_tone():
+    time, current, gate, window = switched_sweep(turn_off_pair, periods=100, span=0.1)
+    transfer, reach = model.odd_transfer(*model.switched_transfer(time, current, gate, *window))
+    assert reach < 0.05
+    with pytest.raises(MeasureError):
+        model.tone_harmonics(transfer, 0.0912)
+
+
+def test_odd_transfer_needs_a_current_for_every_gate_voltage():
+    gate, current = cubic_pair()
+    with pytest.raises(MeasureError):
+        model.odd_transfer(gate, current[:-1])
+
+
+# ============================================================================
 # Calibration
 # ============================================================================
 
@@ -269,6 +362,18 @@ def test_bench_fails_without_its_folder(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert model_bench.main([]) == 1
     assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+def test_bench_fails_without_the_switched_deck(tmp_path, monkeypatch):
+    decks = tmp_path / "decks"
+    decks.mkdir()
+    for name in ("tone", "norton", "dac", "pair", "network"):
+        (decks / f"{name}.sp").write_text(f"* {name}\n.end\n")
+    monkeypatch.setattr(model_bench, "DECKS", decks)
+    run = tmp_path / "run"
+    run.mkdir()
+    with pytest.raises(MeasureError, match="switched"):
+        model_bench.run(run, "header.spice", "netlist.spice")
 
 
 def test_bench_fails_on_a_garbled_network_file(tmp_path):
