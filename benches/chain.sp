@@ -10,10 +10,10 @@
 .param tramp = 10n
 
 * slot boundaries, one logic delay after the clock edges of the search
-.param t1 = 270.4n
-.param t2 = 410.4n
-.param t3 = 550.4n
-.param t4 = 690.4n
+.param t1 = 130.4n
+.param t2 = 270.4n
+.param t3 = 410.4n
+.param t4 = 550.4n
 .param te = 0.1n
 
 * ============================================================================
@@ -43,7 +43,8 @@ rbn  bbns bbn 50
 
 * The search's own timing with its reset released at 93.3 ns: slot k runs
 * from 130 + 140k ns, az falls at cycle 5 and strobe is high in cycle 6.
-* Code 32 in the first slot, then 48, 16, 33 and 31, one slot each.
+* Codes 48, 16, 33 and 31, one slot each, after code 32 through start-up.
+* The first slot is the first strobe after the supply, as in the search.
 vaz  azs  0 pulse({vdd} 0 230.4n 100p 100p 39.9n 140n)
 vst  sts  0 pulse(0 {vdd} 250.4n 100p 100p 19.9n 140n)
 vse  ses  0 {vdd}
@@ -106,9 +107,8 @@ xant  antp antn antenna
 .options num_threads=1
 * Steps of at most 10 ps. Against 5 ps the upconvert figures at tt moved by
 * 0.02 dB (gain) and 0.3 dB (LO+3fbb), and the run took a third less time.
-.tran 0.5p 832n 0 10p
-.save v(vdd) v(cmp) v(strobe) v(az) v(xdut.sp) v(xdut.sn) v(xdut.op) v(xdut.on)
-+ v(xdut.gp) v(xdut.gn) v(xdut.nb) v(vcm)
+.tran 0.5p 692n 0 10p
+.save v(vdd) v(cmp) v(xdut.sp) v(xdut.sn) v(xdut.op) v(xdut.on)
 
 .control
 run
@@ -116,23 +116,23 @@ run
 * decisions, read just before the clock edge that takes them. A code above
 * balance must give cmp low.
 let half = v(vdd)[length(time)-1]/2
-meas tran cmp48 find v(cmp) at=409n
-meas tran cmp16 find v(cmp) at=549n
-meas tran cmp33 find v(cmp) at=689n
-meas tran cmp31 find v(cmp) at=829n
+meas tran cmp48 find v(cmp) at=269n
+meas tran cmp16 find v(cmp) at=409n
+meas tran cmp33 find v(cmp) at=549n
+meas tran cmp31 find v(cmp) at=689n
 let chain_wrong = (cmp48 gt half) + (cmp16 lt half) + (cmp33 gt half) + (cmp31 lt half)
 echo "chain_wrong = $&chain_wrong"
 
 * sense and preamp outputs at each strobe
 let vsense = v(xdut.sp) - v(xdut.sn)
 let vpre   = v(xdut.op) - v(xdut.on)
-meas tran sense48_mv find vsense at=390n
-meas tran sense16_mv find vsense at=530n
-meas tran sense33_mv find vsense at=670n
-meas tran sense31_mv find vsense at=810n
-meas tran pre33_mv   find vpre   at=671n
-meas tran pre31_mv   find vpre   at=811n
-meas tran pre_cm     find v(xdut.op) at=811n
+meas tran sense48_mv find vsense at=250n
+meas tran sense16_mv find vsense at=390n
+meas tran sense33_mv find vsense at=530n
+meas tran sense31_mv find vsense at=670n
+meas tran pre33_mv   find vpre   at=531n
+meas tran pre31_mv   find vpre   at=671n
+meas tran pre_cm     find v(xdut.op) at=671n
 let s33 = 1000*sense33_mv
 let s31 = 1000*sense31_mv
 let p33 = 1000*pre33_mv

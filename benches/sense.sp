@@ -4,13 +4,15 @@
 * ----------------------------------------------------------------------------
 
 * first code step after the bias has settled (bench startup: within 80 ns)
-.param twait  = 150n
+.param twait  = 130n
 
 .include package.spice
 
 .param flo    = 4e9
 .param tramp  = 10n
-.param tslot  = 140n
+* Each reading is at a slot's strobe time, so the next step can follow
+* it at once.
+.param tslot  = 121n
 .param tread  = 120n
 .param tstep1 = {tramp + twait}
 .param tstep2 = {tstep1 + tslot}

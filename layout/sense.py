@@ -4,7 +4,7 @@
 
 import klayout.db as kdb
 
-from core import box, finish, label, mim, mos_row, ptap, via_stack
+from core import LABEL, box, finish, label, layer, mim, mos_row, nm, ptap, via_stack
 
 # ============================================================================
 # Floor plan
@@ -12,9 +12,10 @@ from core import box, finish, label, mim, mos_row, ptap, via_stack
 
 # The p half is drawn at x < 0 and the n half is its mirror image, so both
 # nets of every pair see the same wiring, apart from where they cross. The
-# filter MIMs sit in cross-quad around the vref MIM on one vss plate at the
-# bottom, the resistor strips above them, then the switch pair on the axis
-# and the coupling MIMs in cross-quad at the top.
+# filter MIMs sit in cross-quad around the vref MIM on one vss plate, the
+# resistor strips above them, then the switch pair on the axis and the
+# coupling MIMs in cross-quad at the top. The off-state hold divider is a
+# row of narrow strips below the plate, since no poly may lie under a MIM.
 
 POLY_RES   = (66, 13)
 
@@ -31,19 +32,30 @@ FILTER     = 15.8
 COUPLING   = 5.0
 VREF_CAP   = 10.0
 
-LINE_VDD   = 17.0
-LINE_EN    = 16.4
-LINE_VREF  = RES_Y - HEAD / 2
-LINE_EP    = 33.4
-LINE_LO    = 32.8
-LINE_XP    = 35.295
-LINE_TAP   = 36.1
+LINE_VDD    = 17.0
+LINE_EN     = 16.4
+LINE_VREF   = RES_Y - HEAD / 2
+LINE_FILTER = 33.4
+LINE_LO     = 32.8
+LINE_XP     = 35.295
+LINE_TAP    = 36.1
 
 COUPLING_Y = 39.2
 TRACK_LOW  = 36.8
 TRACK_HIGH = 37.5
 TRACK_A    = 47.7
 TRACK_B    = 48.5
+
+HOLD_STRIPS = 24
+HOLD_UPPER  = 17      # strips from vdd down to vref
+HOLD_PITCH  = 1.6
+HOLD_LENGTH = 14.0
+HOLD_WIDTH  = 0.35
+HOLD_Y      = -21.38  # lower end of every hold strip body
+HOLD_TAP_X  = 5.75    # vref rises here, between the vref and filter MIMs
+HOLD_VDD_X  = -23.35  # vdd comes down here, outside the filter MIMs
+
+UPPER_CUT_X = -6.8    # upper divider switch, beside the last upper strip
 
 
 def strip_x(index):
@@ -89,6 +101,13 @@ def pad(rect, half=0.25):
 def jumper(cell, first, second):
     box(cell, "li", min(first[0], second[0]), first[1], max(first[2], second[2]), first[3])
 
+
+def text(cell, name, rect, string):
+    """Net name on a wire that is no port: a label without its pin shape."""
+    x, y = centre(rect)
+    cell.shapes(layer(cell.layout(), name, LABEL)).insert(
+        kdb.Text(string, kdb.Trans(nm(x), nm(y))))
+
 # ============================================================================
 # Switch pair
 # ============================================================================
@@ -97,9 +116,9 @@ def jumper(cell, first, second):
 def switch_pair(cell, y):
     """xmlp/xmep and xmln/xmen as two mirrored series stacks under one lo and one en line.
 
-    Each stack is a vertical diffusion with ep (en_n) at the bottom, the en
-    gate, the shared mp (mn), the lo gate and xp (xn) on top. Both gates are
-    contacted once, on the axis, so lo reaches the two switches alike.
+    Each stack is a vertical diffusion with filter_p (filter_n) at the bottom,
+    the en gate, the shared mp (mn), the lo gate and xp (xn) on top. Both
+    gates are contacted once, on the axis, so lo reaches the two switches alike.
     """
     en_gate = (y + 0.33, y + 0.48)
     lo_gate = (y + 1.00, y + 1.15)
@@ -128,7 +147,7 @@ def switch_pair(cell, y):
     return {
         "en": sum(en_gate) / 2,
         "lo": sum(lo_gate) / 2,
-        "ep": (y + 0.03, y + 0.26),
+        "filter": (y + 0.03, y + 0.26),
         "xp": (y + 1.13, y + 1.46),
     }
 
@@ -149,7 +168,8 @@ def draw(layout):
     half = FILTER / 2
     upper = PLATE_Y - 0.14 - half
     lower = upper - 2.0 - half
-    box(cell, "m3", -EDGE, lower - 0.14, EDGE, PLATE_Y)
+    plate_low = lower - 0.14
+    box(cell, "m3", -EDGE, plate_low, EDGE, PLATE_Y)
     filter_x = VREF_CAP / 2 + 1.5
     units = {}
     for side in (-1, 1):
@@ -194,10 +214,12 @@ def draw(layout):
     # ------------------------------------------------------------------------
 
     # rfp rbp on the left, xrtop in four pieces, xrbot in two on the right,
-    # rbn rfn
-    lengths = {0: 11.0, 1: 11.0, 2: 6.0, 3: 6.0, 4: 6.0, 5: 6.0,
+    # rbn rfn. The last upper piece is shorter, to make up for the upper
+    # switch, and is raised so that its upper head lines up with the others.
+    lengths = {0: 11.0, 1: 11.0, 2: 6.0, 3: 6.0, 4: 6.0, 5: 4.75,
                14: 4.4, 15: 4.4, 16: 11.0, 17: 11.0}
-    heads = {index: res_high_po(cell, strip_x(index), RES_Y, length)
+    raised = {5: 1.25}
+    heads = {index: res_high_po(cell, strip_x(index), RES_Y + raised.get(index, 0.0), length)
              for index, length in lengths.items()}
 
     # serpentines with vdd, vref and nref at feet
@@ -226,12 +248,13 @@ def draw(layout):
         via_stack(cell, foot, "li", "m4")
         box(cell, "m4", foot[0], PLATE_Y - 0.6, foot[2], foot[3])
 
-        # ep from the switch foot to the filter head
+        # filter input from the switch foot to the filter head
         via_stack(cell, pad(filt_head[1]), "li", "m1")
-        box(cell, "m1", side * 1.17, LINE_EP - 0.15, side * 1.47, switch["ep"][1])
-        box(cell, "m1", side * 1.17, LINE_EP - 0.15, filt_x - side * 0.15, LINE_EP + 0.15)
-        box(cell, "m1", filt_x - 0.15, centre(filt_head[1])[1], filt_x + 0.15, LINE_EP + 0.15)
-        box(cell, "m1", side * 0.53, switch["ep"][0], side * (0.47 + SWITCH_W), switch["ep"][1])
+        box(cell, "m1", side * 1.17, LINE_FILTER - 0.15, side * 1.47, switch["filter"][1])
+        run = box(cell, "m1", side * 1.17, LINE_FILTER - 0.15, filt_x - side * 0.15, LINE_FILTER + 0.15)
+        text(cell, "m1", run, "filter_p" if side < 0 else "filter_n")
+        box(cell, "m1", filt_x - 0.15, centre(filt_head[1])[1], filt_x + 0.15, LINE_FILTER + 0.15)
+        box(cell, "m1", side * 0.53, switch["filter"][0], side * (0.47 + SWITCH_W), switch["filter"][1])
 
         # xp from the switch top to the bias head
         box(cell, "m1", side * 0.53, switch["xp"][0], side * (0.47 + SWITCH_W), switch["xp"][1])
@@ -314,7 +337,6 @@ def draw(layout):
     # ------------------------------------------------------------------------
 
     box(cell, "m2", strip_x(1) - 0.15, LINE_VREF - 0.15, strip_x(16) + 0.15, LINE_VREF + 0.15)
-    via_stack(cell, pad(heads[5][0]), "li", "m2")
     via_stack(cell, pad(heads[14][0]), "li", "m2")
     via_stack(cell, (-0.25, LINE_VREF - 0.25, 0.25, LINE_VREF + 0.25), "m2", "m4")
     box(cell, "m4", -0.25, PLATE_Y - 0.6, 0.25, LINE_VREF + 0.25)
@@ -326,7 +348,7 @@ def draw(layout):
     label(cell, "m1", (-EDGE + 0.4, LINE_VDD - 0.15, -EDGE + 1.2, LINE_VDD + 0.15), "vdd")
 
     # ------------------------------------------------------------------------
-    # Divider switch and its tap
+    # Lower divider switch and its tap
     # ------------------------------------------------------------------------
 
     ref = mos_row(cell, 20.8, 17.6, 2.0, 2, gate="top")
@@ -344,6 +366,60 @@ def draw(layout):
     box(cell, "m2", ref["straps"][0][0], 18.44, EDGE - 0.3, 18.76)
 
     # ------------------------------------------------------------------------
+    # Upper divider switch and its tap
+    # ------------------------------------------------------------------------
+
+    # outer strips to the foot of the last upper strip, the middle one to vref
+    upper = mos_row(cell, UPPER_CUT_X, 17.6, 2.0, 2, gate="bottom")
+    outer, middle = upper["straps"][0], upper["straps"][1]
+    far_strap = upper["straps"][2]
+    foot = strip_x(5)
+    via_stack(cell, (foot - 0.25, 19.6, foot + 0.25, 20.05), "li", "m1")
+    box(cell, "m1", foot - 0.25, 19.75, far_strap[2], 20.05)
+    for strap in (outer, far_strap):
+        box(cell, "m1", strap[0], strap[3], strap[2], 20.05)
+    mid = (middle[0] + middle[2]) / 2
+    via_stack(cell, (mid - 0.145, LINE_VREF - 0.16, mid + 0.145, LINE_VREF + 0.16), "m1", "m2")
+
+    # tap to the vss plate, which ends above the vref MIM
+    tap = ptap(cell, (UPPER_CUT_X + 1.9, 17.6, UPPER_CUT_X + 2.4, 19.6))
+    via_stack(cell, (tap[0], 17.6, tap[2], 18.0), "m1", "m3")
+    box(cell, "m3", tap[0], PLATE_Y - 0.08, tap[2], 18.0)
+
+    # ------------------------------------------------------------------------
+    # Off-state hold divider
+    # ------------------------------------------------------------------------
+
+    # One serpentine from vdd at the left through the upper strips to the
+    # vref tap, then the lower strips to the plate. The strips share one
+    # implant window, since each alone would be narrower than rpm may be.
+    first_x = HOLD_TAP_X - HOLD_PITCH * (HOLD_UPPER - 0.5)
+    xs = [first_x + index * HOLD_PITCH for index in range(HOLD_STRIPS)]
+    hold = [res_high_po(cell, x, HOLD_Y, HOLD_LENGTH, HOLD_WIDTH) for x in xs]
+    window = (xs[0] - HOLD_WIDTH / 2, HOLD_Y - HEAD, xs[-1] + HOLD_WIDTH / 2, HOLD_Y + HOLD_LENGTH + HEAD)
+    for name, grow in (("rpm", 0.2), ("psdm", 0.11), ("npc", 0.095)):
+        box(cell, name, window[0] - grow, window[1] - grow, window[2] + grow, window[3] + grow)
+    for index in range(HOLD_STRIPS - 1):
+        jumper(cell, hold[index][index % 2], hold[index + 1][index % 2])
+
+    # vdd down the left edge
+    top = centre(hold[0][1])[1]
+    via_stack(cell, pad(hold[0][1]), "li", "m2")
+    box(cell, "m2", HOLD_VDD_X - 0.15, top - 0.15, xs[0], top + 0.15)
+    box(cell, "m2", HOLD_VDD_X - 0.15, top - 0.15, HOLD_VDD_X + 0.15, LINE_VDD + 0.16)
+    via_stack(cell, (HOLD_VDD_X - 0.15, LINE_VDD - 0.16, HOLD_VDD_X + 0.15, LINE_VDD + 0.16), "m1", "m2")
+
+    # vref up through the gap between the vref and filter MIMs
+    low = centre(hold[HOLD_UPPER][0])[1]
+    via_stack(cell, (HOLD_TAP_X - 0.25, low - 0.25, HOLD_TAP_X + 0.25, low + 0.25), "li", "m2")
+    box(cell, "m2", HOLD_TAP_X - 0.15, low, HOLD_TAP_X + 0.15, LINE_VREF)
+
+    # last strip to the plate
+    end = pad(hold[-1][1])
+    via_stack(cell, end, "li", "m3")
+    box(cell, "m3", end[0], end[1], end[2], plate_low + 0.5)
+
+    # ------------------------------------------------------------------------
     # en and lo
     # ------------------------------------------------------------------------
 
@@ -351,6 +427,11 @@ def draw(layout):
     box(cell, "m1", bar[0], bar[1], 22.8, bar[3])
     box(cell, "m1", 22.5, LINE_EN - 0.15, 22.8, bar[3])
     box(cell, "m1", -0.145, LINE_EN - 0.15, 22.8, LINE_EN + 0.15)
+
+    # the upper switch takes en from the same line
+    gate = upper["bars"]["bottom"]
+    box(cell, "m1", gate[0], LINE_EN - 0.15, -0.145, LINE_EN + 0.15)
+    box(cell, "m1", gate[0], LINE_EN - 0.15, gate[2], gate[3])
     box(cell, "m1", -0.145, LINE_EN - 0.15, 0.145, en_y)
     label(cell, "m1", (22.5, LINE_EN - 0.15, 22.8, LINE_EN + 0.6), "en")
 
