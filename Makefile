@@ -12,7 +12,7 @@ PYTHON    ?= python3
 comma     := ,
 space     := $(subst ,, )
 
-.PHONY: all setup cosim layout test check system runtimes crossings plots clean
+.PHONY: all setup cosim layout test check system runtimes crossings plots drift clean
 
 all: cosim layout
 
@@ -107,6 +107,17 @@ crossings: all
 	    grep "^$$bench " build/crossings/$$bench.log | fold -w 78 -s; \
 	    echo '```'; echo; } >> doc/crossings.md; \
 	done
+
+# ============================================================================
+# Feedthrough drift with a restored code, outside CI
+# ============================================================================
+
+# Two recal runs at each corner, the first at 27 C finding the code, the
+# second restoring it at the corner's temperature. Failed runs are listed
+# in doc/drift.md too.
+drift: all
+	rm -rf build/drift
+	$(PYTHON) -B scripts/drift.py doc/drift.md --out build/drift --jobs 2
 
 # ============================================================================
 # Datasheet plots, outside CI

@@ -55,8 +55,9 @@ rbn  bbns bbn 50
 * Search
 * ============================================================================
 
-atolog  [clk rst_n cmp]  [clk_l rst_n_l cmp_l]  to_logic
-alogic  [clk_l rst_n_l cmp_l]
+atolog  [clk rst_n cmp 0 0 0 0 0 0 0 0]
++       [clk_l rst_n_l cmp_l recal_l load_l c5_l c4_l c3_l c2_l c1_l c0_l]  to_logic
+alogic  [clk_l rst_n_l cmp_l recal_l load_l c5_l c4_l c3_l c2_l c1_l c0_l]
 +       [d5_l d4_l d3_l d2_l d1_l d0_l sense_en_l az_l strobe_l done_l]
 +       cal_logic
 adrive  [d5_l d4_l d3_l d2_l d1_l d0_l sense_en_l az_l strobe_l done_l]
@@ -124,6 +125,8 @@ xant  antp antn antenna
 
 .control
 set filetype=binary
+save v(lo) v(sense_en) v(xdut.xsense.xp) v(xdut.xsense.xn)
+save v(xdut.xsense.mp) v(xdut.xsense.mn) v(xdut.xsense.filter_p) v(xdut.xsense.filter_n)
 run
 
 * spectra for the post script
@@ -174,5 +177,24 @@ let vds_pair_v   = (peak_m1 gt peak_m2)*peak_m1 + (peak_m1 le peak_m2)*peak_m2
 echo "drain_peak_v = $&drain_peak_v"
 echo "vds_pair_peak_v = $&vds_pair_v"
 echo "vds_tail_peak_v = $&peak_m3"
+
+* sense switches with the sense path off, from the gate to the side that
+* faces the coupling MIM (drain) and to the side that faces the filter
+let gd_lp = abs(v(lo) - v(xdut.xsense.xp))
+let gd_ln = abs(v(lo) - v(xdut.xsense.xn))
+let gd_ep = abs(v(sense_en) - v(xdut.xsense.mp))
+let gd_en = abs(v(sense_en) - v(xdut.xsense.mn))
+let gs_lp = abs(v(lo) - v(xdut.xsense.mp))
+let gs_ln = abs(v(lo) - v(xdut.xsense.mn))
+let gs_ep = abs(v(sense_en) - v(xdut.xsense.filter_p))
+let gs_en = abs(v(sense_en) - v(xdut.xsense.filter_n))
+let gd_l  = (gd_lp + gd_ln + abs(gd_lp - gd_ln))/2
+let gd_e  = (gd_ep + gd_en + abs(gd_ep - gd_en))/2
+let gs_l  = (gs_lp + gs_ln + abs(gs_lp - gs_ln))/2
+let gs_e  = (gs_ep + gs_en + abs(gs_ep - gs_en))/2
+let gd_all = (gd_l + gd_e + abs(gd_l - gd_e))/2
+let gs_all = (gs_l + gs_e + abs(gs_l - gs_e))/2
+meas tran sense_vgd_peak_v max gd_all from=1020n to=1040n
+meas tran sense_vgs_peak_v max gs_all from=1020n to=1040n
 .endc
 .end

@@ -1,12 +1,15 @@
 # ----------------------------------------------------------------------------
-# measure.py      Spectral figures of the upconvert and system benches
+# measure.py      Spectral figures of the upconvert, system and recal benches
 # ----------------------------------------------------------------------------
 
 import argparse
+import math
 import os
 import re
 import sys
 from pathlib import Path
+
+import numpy as np
 
 from caeltone import MeasureError
 from caeltone import spectrum
@@ -58,6 +61,9 @@ def parser():
     system.add_argument("--raw", required=True, help="raw file, relative to SIGNOFF_DIR when that is set")
     system.add_argument("--precal", required=True, nargs=2, metavar=("START", "STOP"))
     system.add_argument("--window", required=True, nargs=2, metavar=("START", "STOP"))
+
+    recal = benches.add_parser("recal", help="ft_held_dbc, ft_recal_dbc, gain_db and im3_dbc (windows from tone_on)")
+    recal.add_argument("--raw", required=True, help="raw file, relative to SIGNOFF_DIR when that is set")
     return top
 
 
@@ -65,10 +71,44 @@ def parser():
 # Figures
 # ============================================================================
 
+def bursts(time, tone_on):
+    # Each tone burst ends on a whole picosecond in the deck, and its last
+    # 20 ns are the window. Its first 20 ns let the gates settle.
+    on = tone_on > 0.5
+    starts = [time[0]] if on[0] else []
+    stops = []
+    for index in np.flatnonzero(on[1:] != on[:-1]):
+        before, after = tone_on[index], tone_on[index + 1]
+        crossing = time[index] + (0.5 - before) / (after - before) * (time[index + 1] - time[index])
+        (starts if on[index + 1] else stops).append(crossing)
+    if on[-1]:
+        stops.append(time[-1])
+
+    if len(starts) != 2:
+        raise MeasureError(f"tone_on holds {len(starts)} tone bursts, 2 are needed")
+    windows = []
+    for start, stop in zip(starts, stops):
+        if stop - start < 2 * spectrum.PERIOD - 1e-12:
+            raise MeasureError(f"tone burst {start:.6g} to {stop:.6g} s is shorter than {2 * spectrum.PERIOD * 1e9:g} ns")
+        stop = math.floor(stop / 1e-12 + 1e-3) * 1e-12
+        windows.append((stop - spectrum.PERIOD, stop))
+    return windows
+
+
 def figures(arguments):
-    final = window(arguments.window)
     raw = read_raw(locate(arguments.raw))
     time, vant, vgate = raw.time, raw.vector("vant"), raw.vector("vgate")
+
+    if arguments.bench == "recal":
+        held, final = bursts(time, raw.vector("tone_on"))
+        return {
+            "ft_held_dbc":  spectrum.ft_dbc(time, vant, held),
+            "ft_recal_dbc": spectrum.ft_dbc(time, vant, final),
+            "gain_db":      spectrum.gain_db(time, vant, vgate, final),
+            "im3_dbc":      spectrum.im3_dbc(time, vant, final),
+        }
+
+    final = window(arguments.window)
 
     if arguments.bench == "upconvert":
         return {

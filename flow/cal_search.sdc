@@ -21,10 +21,10 @@ set_timing_derate -late  -cell_delay -net_delay 1.05
 # Ports
 # ============================================================================
 
-set inputs  [get_ports {cmp rst_n}]
+set inputs  [get_ports {cmp rst_n recal load code_in[*]}]
 set outputs [get_ports {d[*] sense_en az strobe done}]
 
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {clk cmp rst_n}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {clk cmp rst_n recal load code_in[*]}]
 set_load 0.010 $outputs
 
 # 4 ns is 20% of the period, from the mean clock arrival at the registers

@@ -6,27 +6,31 @@
 // d_cosim through one input and one output vector. d_cosim maps the first
 // node of each bracket list to the MSB of the vector.
 //
-//   bit   pins_in    pins_out
-//   9                d[5]
-//   8                d[4]
-//   7                d[3]
-//   6                d[2]
-//   5                d[1]
-//   4                d[0]
-//   3                sense_en
-//   2     clk        az
-//   1     rst_n      strobe
-//   0     cmp        done
+//   bit   pins_in      pins_out
+//   10    clk
+//   9     rst_n        d[5]
+//   8     cmp          d[4]
+//   7     recal        d[3]
+//   6     load         d[2]
+//   5     code_in[5]   d[1]
+//   4     code_in[4]   d[0]
+//   3     code_in[3]   sense_en
+//   2     code_in[2]   az
+//   1     code_in[1]   strobe
+//   0     code_in[0]   done
 
 module cal_search_cosim (
-  input  logic [2:0] pins_in,
-  output logic [9:0] pins_out
+  input  logic [10:0] pins_in,
+  output logic [9:0]  pins_out
 );
 
   cal_search search (
-    .clk      (pins_in[2]),
-    .rst_n    (pins_in[1]),
-    .cmp      (pins_in[0]),
+    .clk      (pins_in[10]),
+    .rst_n    (pins_in[9]),
+    .cmp      (pins_in[8]),
+    .recal    (pins_in[7]),
+    .load     (pins_in[6]),
+    .code_in  (pins_in[5:0]),
     .d        (pins_out[9:4]),
     .sense_en (pins_out[3]),
     .az       (pins_out[2]),

@@ -45,6 +45,41 @@ def run_folder(tmp_path, monkeypatch):
     return tmp_path
 
 
+# Held burst 20 to 70 ns, recalibrated burst 120 to 200 ns. Each burst
+# settles to other levels before its last 20 ns, and the carrier alone runs
+# between them, so a window in the wrong place reads a different figure.
+RECAL = ["recal", "--raw", "recal.raw"]
+
+
+@pytest.fixture
+def recal_folder(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    write_raw(tmp_path / "recal.raw", recal_columns(uneven_time(200e-9), [(20e-9, 70e-9), (120e-9, 200e-9)]))
+    return tmp_path
+
+
+def recal_columns(time, burst_times):
+    tone_on = np.zeros_like(time)
+    for start, stop in burst_times:
+        tone_on[(time >= start) & (time < stop)] = 1.0
+    tone_on[-1] = tone_on[-2]
+    regions = [time < 50e-9, time < 70e-9, time < 160e-9, time <= 200e-9]
+    vant = np.select(regions, [
+        tones(time, [(4.5e9, 0.1, 0.3), (4.0e9, 40e-3, 1.1)]),
+        tones(time, [(4.5e9, 0.1, 0.3), (4.0e9, 10e-3, 1.1), (5.5e9, 6e-3, 0.2)]),
+        tones(time, [(4.5e9, 0.05, 0.3), (4.0e9, 30e-3, 0.4)]),
+        tones(time, [(4.5e9, 0.08, 0.7), (4.0e9, 1e-3, -0.6), (5.5e9, 2e-3, -2.0)]),
+    ])
+    vgate = np.select(regions, [
+        tones(time, [(500e6, 40e-3, 0.8)]),
+        tones(time, [(500e6, 60e-3, 0.8)]),
+        tones(time, [(500e6, 20e-3, 0.8)]),
+        tones(time, [(500e6, 91.2e-3, 0.8)]),
+    ])
+    return {"time": time, "vant": vant * tone_on, "vgate": vgate * tone_on, "tone_on": tone_on}
+
+
 def printed(text):
     return {name: float(value) for name, _, value in (line.partition(" = ") for line in text.splitlines())}
 
@@ -78,6 +113,17 @@ def test_raw_taken_from_signoff_dir(run_folder, tmp_path_factory, monkeypatch, c
     monkeypatch.setenv("SIGNOFF_DIR", str(run_folder))
     assert main(UPCONVERT) == 0
     assert "gain_db" in capsys.readouterr().out
+
+
+def test_recal(recal_folder, capsys):
+    assert main(RECAL) == 0
+    out = capsys.readouterr().out
+    assert [line.split()[0] for line in out.splitlines()] == ["ft_held_dbc", "ft_recal_dbc", "gain_db", "im3_dbc"]
+    figures = printed(out)
+    assert figures["ft_held_dbc"] == pytest.approx(db(10e-3 / 0.1), abs=0.01)
+    assert figures["ft_recal_dbc"] == pytest.approx(db(1e-3 / 0.08), abs=0.01)
+    assert figures["gain_db"] == pytest.approx(db(0.08 / 0.0912), abs=0.01)
+    assert figures["im3_dbc"] == pytest.approx(db(2e-3 / 0.08), abs=0.01)
 
 
 @pytest.mark.parametrize("word, value", [("60n", 60e-9), ("1.02u", 1.02e-6), ("60000p", 60e-9), ("6e-8", 60e-9), ("60ns", 60e-9), ("0.5", 0.5)])
@@ -143,6 +189,53 @@ def test_failure_prints_no_figure(run_folder, capsys, spoil, argv):
     if spoil:
         spoil(run_folder)
     assert main(argv) != 0
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert len(captured.err.strip().splitlines()) == 1
+    assert captured.err.startswith("error: ")
+
+
+def recal_raw(folder, columns):
+    write_raw(folder / "recal.raw", columns)
+
+
+def recal_absent(folder):
+    (folder / "recal.raw").unlink()
+
+
+def recal_garbled(folder):
+    path = folder / "recal.raw"
+    path.write_bytes(path.read_bytes().replace(b"Variables:", b"Varables:", 1))
+
+
+def recal_truncated(folder):
+    path = folder / "recal.raw"
+    path.write_bytes(path.read_bytes()[:-100])
+
+
+def recal_without_bursts(folder):
+    columns = recal_columns(uneven_time(200e-9), [(20e-9, 70e-9), (120e-9, 200e-9)])
+    del columns["tone_on"]
+    recal_raw(folder, columns)
+
+
+def recal_one_burst(folder):
+    recal_raw(folder, recal_columns(uneven_time(200e-9), [(120e-9, 200e-9)]))
+
+
+def recal_three_bursts(folder):
+    recal_raw(folder, recal_columns(uneven_time(200e-9), [(20e-9, 70e-9), (80e-9, 110e-9), (120e-9, 200e-9)]))
+
+
+def recal_short_burst(folder):
+    recal_raw(folder, recal_columns(uneven_time(200e-9), [(40e-9, 70e-9), (120e-9, 200e-9)]))
+
+
+@pytest.mark.parametrize("spoil", [recal_absent, recal_garbled, recal_truncated, recal_without_bursts,
+                                   recal_one_burst, recal_three_bursts, recal_short_burst])
+def test_recal_failure_prints_no_figure(recal_folder, capsys, spoil):
+    spoil(recal_folder)
+    assert main(RECAL) != 0
     captured = capsys.readouterr()
     assert captured.out == ""
     assert len(captured.err.strip().splitlines()) == 1

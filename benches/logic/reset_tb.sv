@@ -8,10 +8,14 @@ module reset_tb;
 
   localparam real        PERIOD      = 20.0;
   localparam logic [9:0] RESET_STATE = {6'b100000, 1'b1, 1'b1, 1'b0, 1'b0};
+  localparam logic [2:0] LEVELS      = 3'bx10;
 
   logic       clk = 1'b0;
   logic       rst_n;
   logic       cmp;
+  logic       recal;
+  logic       load;
+  logic [5:0] code_in;
   logic [5:0] d;
   logic       sense_en;
   logic       az;
@@ -24,6 +28,9 @@ module reset_tb;
     .clk      (clk),
     .rst_n    (rst_n),
     .cmp      (cmp),
+    .recal    (recal),
+    .load     (load),
+    .code_in  (code_in),
     .d        (d),
     .sense_en (sense_en),
     .az       (az),
@@ -69,18 +76,24 @@ module reset_tb;
     $fatal(1, "reset test timed out");
   end
 
-  // The comparator is left unknown in both resets to show it does not
-  // reach the outputs.
+  // The inputs other than the clock are left unknown in both resets to
+  // show they do not reach the outputs.
   initial begin
     $display("reset: outputs at power-up %b", outputs);
-    cmp   = 1'bx;
-    rst_n = 1'b0;
+    cmp     = 1'bx;
+    recal   = 1'bx;
+    load    = 1'bx;
+    code_in = 'x;
+    rst_n   = 1'b0;
     repeat (3) @(posedge clk);
     #(PERIOD / 4.0);
     check("power-up reset");
 
     // release and keep every trial bit, so d leaves mid-code
-    cmp = 1'b1;
+    cmp     = 1'b1;
+    recal   = 1'b0;
+    load    = 1'b0;
+    code_in = 6'd0;
     #(PERIOD * 0.4);
     rst_n = 1'b1;
     repeat (20) @(posedge clk);
@@ -88,13 +101,40 @@ module reset_tb;
     $display("reset: outputs in the third slot %b", outputs);
 
     // asserted between clock edges
-    rst_n = 1'b0;
-    cmp   = 1'bx;
+    rst_n   = 1'b0;
+    cmp     = 1'bx;
+    recal   = 1'bx;
+    load    = 1'bx;
+    code_in = 'x;
     #(1.0);
     check("asynchronous assertion");
     repeat (3) @(posedge clk);
     #(PERIOD / 4.0);
     check("reset in mid-search");
+
+    // every level of the new inputs while held in reset
+    for (int recal_level = 0; recal_level < 3; recal_level++)
+      for (int load_level = 0; load_level < 3; load_level++)
+        for (int code_level = 0; code_level < 3; code_level++) begin
+          recal   = LEVELS[recal_level];
+          load    = LEVELS[load_level];
+          code_in = {6{LEVELS[code_level]}};
+          @(posedge clk);
+          #(PERIOD / 4.0);
+          check($sformatf("reset with recal=%b load=%b code_in=%b", recal, load, code_in));
+        end
+
+    // released into a restore, then reset again
+    load    = 1'b1;
+    code_in = 6'd45;
+    rst_n   = 1'b1;
+    repeat (6) @(posedge clk);
+    $display("reset: outputs after a restore %b", outputs);
+    rst_n   = 1'b0;
+    load    = 1'bx;
+    code_in = 'x;
+    #(1.0);
+    check("reset after a restore");
 
     $display("reset_unknowns = %0d", unknowns);
     $finish;
