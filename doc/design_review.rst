@@ -18,7 +18,9 @@ changes, section 6, As built) were reviewed the same way by another reviewer
 (F1 to F3), after the design. The removal of the drain tuning MIMs (G1),
 which the model bench showed to be needed, was reviewed by one more
 reviewer who had no part in it, by hand calculation on the locked package
-model (G2 and G3). The table below gives each failing case, its
+model (G2 and G3). The built specification was then read and run on a
+clean clone, and the plan for work beyond it was checked by one more
+reviewer by reading and hand calculation (H1 to H7). The table below gives each failing case, its
 severity, the fix or the reason for none, and the test or run that covers
 it. Rows that name a run at one corner only are still open at the other
 corners in ``signoff/pending``.
@@ -251,7 +253,10 @@ corners in ``signoff/pending``.
        and the sense output at 143 ns. The preamplifier's plates drew their
        start-up charge from sp and sn through the sense filter. vr now has
        a 5 kohm divider of its own, and the sense divider about a quarter
-       of its resistance with LO and enable switches twice as wide.
+       of its resistance with LO and enable switches twice as wide. Once
+       every node settled within 75 ns, the supply run was cut to 180 ns
+       to save CI time. Runs of 180 and 500 ns gave the same settling
+       times to 0.01 ns at tt, ss_cold and ss_hot.
      - Bench startup at every corner, rows start_up_vref and
        start_up_sense.
    * - F3
@@ -293,3 +298,71 @@ corners in ``signoff/pending``.
        the PSD.
      - Row lo_feedthrough at ff_cold over the mismatch samples, row
        psd_peak.
+   * - H1
+     - The replica holds the pair current (1.04 to 1.24 mA), not its gm,
+       so the gain runs from -8.96 dB (ss_hot) to -4.49 dB (ff_cold) over
+       the corners and -9.20 to -4.19 dB over the crossings. The stretch
+       row fails at ss_hot and the PSD margin at ff_cold is 1.2 dB.
+     - Moderate
+     - Not mended. Eight changes to the replica were simulated at the eight
+       corners and none fits the window, because the budget below does not
+       close (note on the gain window budget). The bias is unchanged.
+     - Row conversion_gain_stretch (printed, missed at ss_hot), row
+       psd_peak at every corner, bench upconvert at the crossings
+       (``make crossings``), open item gain-window.
+   * - H2
+     - A constant-gm loop against res_high_po cannot fit a 2.7 dB window,
+       because one gate-resistor strip moves 3.0 dB between ss_hot and
+       ff_cold.
+     - Serious for the window
+     - Confirmed, and no such loop was built. The budget was written before
+       design. At equal current, process (1.75 dB) and supply (up to
+       0.58 dB) at -40 C, passives (up to 0.41 dB) and the difference
+       between benches (0.09 dB) take 2.6 to 2.8 dB, so the window needs a
+       process-sensing term that the replica does not have.
+     - Note on the gain window budget, bench upconvert at the crossings.
+   * - H3
+     - Scaling nb with temperature would move the DAC's LSB by 20 to 25%, so
+       a code restored from 27 C would be 3.6 mV off at 125 C.
+     - Moderate
+     - Met by construction. nb is left as defined, since the bias is
+       unchanged.
+     - Row dac_span at every corner, bench recal with a restored code.
+   * - H4
+     - The calibration runs once, so a code found at 27 C is about one LSB
+       off at 125 C and nothing can recalibrate.
+     - Moderate
+     - Mended. cal_search has recal, load and code_in. A recalibration
+       raises sense_en, waits five cycles for the sense path to wake
+       (91 ns at the slow corners), and searches from mid-code in 51
+       cycles.
+     - Bench recal at every corner (rows recal_feedthrough and
+       recal_cycles), row start_up_wake, the logic bench's recal, restore
+       and reset cases, ``make drift``.
+   * - H5
+     - A two-run drift bench would add about 4,240 core-seconds to CI.
+     - Moderate
+     - Mended. CI runs one recal transient a corner, the two-temperature
+       drift is ``make drift`` with its results recorded, and the chain,
+       sense and start-up benches were shortened without moving a judged
+       figure (note on their run time).
+     - The check's time in the final CI run, which ran alone.
+   * - H6
+     - M1 and M2 reach 2.13 V drain to source at ff_cold, and with the
+       sense path off vref and the sense switch sides rose to vdd with the
+       drain swing on top, about 2.11 V against a gate at 0 V.
+     - Moderate
+     - Mended for the sense switches. Both legs of the vref divider are cut
+       by en, and a 360 kohm divider of the same ratio holds vref near
+       0.5 V while off (5 uA at tt). The sense switches now see 1.33 V
+       gate to drain at tt. The pair's drain-source peak is the output
+       swing and is stated against 1.98 V in the datasheet, not mended.
+     - System bench, figures sense_vgd_peak_v, vds_pair_peak_v and
+       vds_tail_peak_v at every corner.
+   * - H7
+     - The CI time on record came from a run that shared its machine with
+       crossing runs.
+     - Minor
+     - Mended. The final CI of this work ran alone on a clean clone, and
+       the open item ci-time states that run's figure.
+     - The CI log.
