@@ -11,21 +11,21 @@ signoff sim exit status 0.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Conversion gain to the 4.5 GHz sideband | at least -12 | -9.201 | dB | tt_hot | -9.201 | -4.1948 | met on the schematic |
-| LO+3fbb product at 5.5 GHz, re 4.5 GHz sideband | at most -30 | -42.573 | dBc | ff_cold_phigh | -52.301 | -42.573 | met on the schematic |
-| Conversion gain (stretch) | at least -8 | -9.201 | dB | tt_hot | -9.201 | -4.1948 | missed on the schematic (stretch) |
+| Conversion gain to the 4.5 GHz sideband | at least -12 | -9.1693 | dB | tt_hot | -9.1693 | -4.1592 | met on the schematic |
+| LO+3fbb product at 5.5 GHz, re 4.5 GHz sideband | at most -30 | -42.721 | dBc | ff_cold_phigh | -52.47 | -42.721 | met on the schematic |
+| Conversion gain (stretch) | at least -8 | -9.1693 | dB | tt_hot | -9.1693 | -4.1592 | missed on the schematic (stretch) |
 
 Figures printed at each corner:
 
 ```
-upconvert ff_hot_low: idd_avg=-0.0012526, idd_ma=1.2526, gain_db=-8.9028, 
-im3_dbc=-52.301
-upconvert ss_cold_plow: idd_avg=-0.0010117, idd_ma=1.0117, gain_db=-7.5177, 
-im3_dbc=-46.843
-upconvert ff_cold_phigh: idd_avg=-0.0012189, idd_ma=1.2189, gain_db=-4.1948, 
-im3_dbc=-42.573
-upconvert tt_hot: idd_avg=-0.0012637, idd_ma=1.2637, gain_db=-9.201, 
-im3_dbc=-51.963
+upconvert ff_hot_low: idd_avg=-0.0012532, idd_ma=1.2532, gain_db=-8.8667, 
+im3_dbc=-52.47
+upconvert ss_cold_plow: idd_avg=-0.001012, idd_ma=1.0119, gain_db=-7.4867, 
+im3_dbc=-46.965
+upconvert ff_cold_phigh: idd_avg=-0.0012197, idd_ma=1.2197, gain_db=-4.1592, 
+im3_dbc=-42.721
+upconvert tt_hot: idd_avg=-0.0012643, idd_ma=1.2643, gain_db=-9.1693, 
+im3_dbc=-52.128
 ```
 
 ## startup
@@ -34,27 +34,39 @@ signoff sim exit status 0.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| nb within 1 mV of its final value, from the supply ramp's end | at most 80 | 31.515 | ns | ff_hot_low | 21.518 | 31.515 | met on the schematic |
-| vcm within 1 mV of its final value, from the supply ramp's end | at most 80 | 45.011 | ns | tt_hot | 32.265 | 45.011 | met on the schematic |
-| Sense switch-side reference within 1 mV, from the supply ramp's end | at most 80 | 62.018 | ns | ff_cold_phigh | 41.265 | 62.018 | met on the schematic |
-| Gate difference at code 48 within a quarter LSB, from the supply ramp's end | at most 80 | 39.265 | ns | ff_hot_low | 24.515 | 39.265 | met on the schematic |
-| Sense output at code 48 within 0.12 mV, from the supply ramp's end | at most 80 | 51.761 | ns | tt_hot | 28.268 | 51.761 | met on the schematic |
+| nb within 1 mV of its final value, from the supply ramp's end | at most 80 | 31.516 | ns | ff_hot_low | 21.519 | 31.516 | met on the schematic |
+| vcm within 1 mV of its final value, from the supply ramp's end | at most 80 | 45.011 | ns | tt_hot | 32.269 | 45.011 | met on the schematic |
+| Sense switch-side reference within 1 mV, from the supply ramp's end | at most 80 | 62.019 | ns | ff_cold_phigh | 39.269 | 62.019 | met on the schematic |
+| Gate difference at code 48 within a quarter LSB, from the supply ramp's end | at most 80 | 39.266 | ns | ff_hot_low | 24.519 | 39.266 | met on the schematic |
+| Sense output at code 48 within 0.12 mV, from the supply ramp's end | at most 80 | 52.511 | ns | tt_hot | 27.519 | 52.511 | met on the schematic |
+| Sense path and preamp settled as at start-up, from sense_en rising with the supply up | at most 100 | 90.42 | ns | tt_hot | 59.525 | 90.42 | met on the schematic |
 
 Figures printed at each corner:
 
 ```
-startup ff_hot_low: strobe_samples=81, nb_settle_ns=31.515, 
-vcm_settle_ns=44.015, vref_settle_ns=46.515, iref_settle_ns=30.265, 
-gate_settle_ns=39.265, sense_settle_ns=37.265, gate_final_mv=-10.988
-startup ss_cold_plow: strobe_samples=81, nb_settle_ns=24.765, 
-vcm_settle_ns=32.265, vref_settle_ns=41.265, iref_settle_ns=23.265, 
-gate_settle_ns=24.515, sense_settle_ns=29.765, gate_final_mv=-7.6817
-startup ff_cold_phigh: strobe_samples=81, nb_settle_ns=21.518, 
-vcm_settle_ns=36.018, vref_settle_ns=62.018, iref_settle_ns=21.018, 
-gate_settle_ns=30.268, sense_settle_ns=28.268, gate_final_mv=-13.488
+startup ff_hot_low: strobe_samples=81, nb_settle_ns=31.516, 
+vcm_settle_ns=44.016, vref_settle_ns=45.766, iref_settle_ns=30.266, 
+gate_settle_ns=39.266, sense_settle_ns=37.266, gate_final_mv=-10.989, 
+wake_edge_ns=110.35, wake_vref_ns=43.65, wake_sense_ns=40.9, 
+wake_common_ns=56.4, wake_vr_ns=58.15, wake_plates_ns=61.4, 
+wake_output_ns=5.4, wake_ns=61.4
+startup ss_cold_plow: strobe_samples=81, nb_settle_ns=24.769, 
+vcm_settle_ns=32.269, vref_settle_ns=39.269, iref_settle_ns=23.269, 
+gate_settle_ns=24.519, sense_settle_ns=30.019, gate_final_mv=-7.6818, 
+wake_edge_ns=110.47, wake_vref_ns=39.775, wake_sense_ns=39.775, 
+wake_common_ns=52.775, wake_vr_ns=56.025, wake_plates_ns=59.525, 
+wake_output_ns=14.275, wake_ns=59.525
+startup ff_cold_phigh: strobe_samples=81, nb_settle_ns=21.519, 
+vcm_settle_ns=36.019, vref_settle_ns=62.019, iref_settle_ns=21.019, 
+gate_settle_ns=30.269, sense_settle_ns=27.519, gate_final_mv=-13.488, 
+wake_edge_ns=110.31, wake_vref_ns=63.944, wake_sense_ns=55.694, 
+wake_common_ns=78.944, wake_vr_ns=78.694, wake_plates_ns=80.194, 
+wake_output_ns=6.1941, wake_ns=80.194
 startup tt_hot: strobe_samples=81, nb_settle_ns=30.512, vcm_settle_ns=45.011, 
-vref_settle_ns=57.511, iref_settle_ns=30.512, gate_settle_ns=29.512, 
-sense_settle_ns=51.761, gate_final_mv=-11.118
+vref_settle_ns=56.511, iref_settle_ns=30.512, gate_settle_ns=29.512, 
+sense_settle_ns=52.511, gate_final_mv=-11.118, wake_edge_ns=110.33, 
+wake_vref_ns=56.42, wake_sense_ns=48.17, wake_common_ns=71.42, 
+wake_vr_ns=87.17, wake_plates_ns=90.42, wake_output_ns=3.17, wake_ns=90.42
 ```
 
 ## bias_loop
@@ -122,42 +134,42 @@ signoff sim exit status 0.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Sense output per LSB about mid-code, positive for the wiring of the top level | at least 0.3 | 0.37255 | mV | ss_cold_plow | 0.37255 | 0.94133 | met on the schematic |
+| Sense output per LSB about mid-code, positive for the wiring of the top level | at least 0.3 | 0.37158 | mV | ss_cold_plow | 0.37158 | 0.94525 | met on the schematic |
 
 Figures printed at each corner:
 
 ```
-sense ff_hot_low: tsupply=9.99e-09, ts1=1.602e-07, ts2=3.0023e-07, 
-ts3=4.4023e-07, v32=-8.0729e-05, v33=0.00033514, v32b=-8.0745e-05, 
-v31=-0.00060414, sense_lsb_mv=0.46964, sense_up_mv=0.41587, 
-sense_down_mv=0.41588, sense_carry_mv=0.5234, sense_mid_mv=-0.080745, 
-xc33=4.3998e-05, xs33=0.00039598, xc31=0.00021881, xs31=-0.00044556, 
-dc33=-9.8004e-05, ds33=0.00052549, dc31=0.00034697, ds31=-0.00055336, 
-alc=-0.21018, als=0.4566, sense_phase_deg=12.982, drain_phase_deg=2.3031, 
+sense ff_hot_low: tsupply=9.99e-09, ts1=1.402e-07, ts2=2.6123e-07, 
+ts3=3.8223e-07, v32=-8.0574e-05, v33=0.0003345, v32b=-8.0587e-05, 
+v31=-0.0006003, sense_lsb_mv=0.4674, sense_up_mv=0.41507, 
+sense_down_mv=0.41508, sense_carry_mv=0.51971, sense_mid_mv=-0.080587, 
+xc33=4.4079e-05, xs33=0.00039585, xc31=0.00021871, xs31=-0.00044548, 
+dc33=-9.8036e-05, ds33=0.00052548, dc31=0.00034704, ds31=-0.00055335, 
+alc=-0.21018, als=0.4566, sense_phase_deg=12.991, drain_phase_deg=2.2988, 
 drain_lsb_mv=1.167
-sense ss_cold_plow: tsupply=9.99e-09, ts1=1.6025e-07, ts2=3.0032e-07, 
-ts3=4.4032e-07, v32=-6.4888e-05, v33=0.00031411, v32b=-6.4909e-05, 
-v31=-0.00043098, sense_lsb_mv=0.37255, sense_up_mv=0.379, 
-sense_down_mv=0.37902, sense_carry_mv=0.36608, sense_mid_mv=-0.064909, 
-xc33=7.6516e-07, xs33=0.00032911, xc31=0.00015861, xs31=-0.00029402, 
-dc33=-0.00013463, ds33=0.00043272, dc31=0.00024509, ds31=-0.00035388, 
-alc=-0.20695, als=0.45848, sense_phase_deg=10.079, drain_phase_deg=-1.4745, 
-drain_lsb_mv=0.87346
-sense ff_cold_phigh: tsupply=9.99e-09, ts1=1.6017e-07, ts2=3.0021e-07, 
-ts3=4.4021e-07, v32=-6.1598e-05, v33=0.00082454, v32b=-6.1619e-05, 
-v31=-0.0010581, sense_lsb_mv=0.94133, sense_up_mv=0.88614, 
-sense_down_mv=0.88616, sense_carry_mv=0.99651, sense_mid_mv=-0.061619, 
-xc33=-0.00012293, xs33=0.00086453, xc31=0.00023052, xs31=-0.0011085, 
-dc33=-0.00033105, ds33=0.0010629, dc31=0.00042729, ds31=-0.0013849, 
-alc=-0.25809, als=0.55803, sense_phase_deg=14.664, drain_phase_deg=7.6071, 
-drain_lsb_mv=2.5625
-sense tt_hot: tsupply=9.99e-09, ts1=1.602e-07, ts2=3.0023e-07, 
-ts3=4.4023e-07, v32=-7.0096e-05, v33=0.00035036, v32b=-7.0214e-05, 
-v31=-0.00061153, sense_lsb_mv=0.48094, sense_up_mv=0.42046, 
-sense_down_mv=0.42057, sense_carry_mv=0.54131, sense_mid_mv=-0.070214, 
-xc33=-2.3879e-06, xs33=0.00038969, xc31=0.00024536, xs31=-0.00044558, 
-dc33=-0.00011949, ds33=0.00048955, dc31=0.00035532, ds31=-0.00054122, 
-alc=-0.23344, als=0.50754, sense_phase_deg=8.179, drain_phase_deg=-0.033348, 
+sense ss_cold_plow: tsupply=9.99e-09, ts1=1.4025e-07, ts2=2.6132e-07, 
+ts3=3.8232e-07, v32=-6.4602e-05, v33=0.00031352, v32b=-6.4645e-05, 
+v31=-0.00042964, sense_lsb_mv=0.37158, sense_up_mv=0.37812, 
+sense_down_mv=0.37816, sense_carry_mv=0.365, sense_mid_mv=-0.064645, 
+xc33=8.6403e-07, xs33=0.00032874, xc31=0.00015854, xs31=-0.00029373, 
+dc33=-0.00013475, ds33=0.0004327, dc31=0.00024521, ds31=-0.00035392, 
+alc=-0.20696, als=0.45847, sense_phase_deg=10.081, drain_phase_deg=-1.4865, 
+drain_lsb_mv=0.87358
+sense ff_cold_phigh: tsupply=9.99e-09, ts1=1.4017e-07, ts2=2.6121e-07, 
+ts3=3.8221e-07, v32=-6.1692e-05, v33=0.00082798, v32b=-6.1685e-05, 
+v31=-0.0010625, sense_lsb_mv=0.94525, sense_up_mv=0.88967, 
+sense_down_mv=0.88966, sense_carry_mv=1.0008, sense_mid_mv=-0.061685, 
+xc33=-0.00012297, xs33=0.00086478, xc31=0.00023047, xs31=-0.0011089, 
+dc33=-0.00033095, ds33=0.0010628, dc31=0.00042694, ds31=-0.0013848, 
+alc=-0.25808, als=0.55804, sense_phase_deg=14.667, drain_phase_deg=7.6144, 
+drain_lsb_mv=2.5623
+sense tt_hot: tsupply=9.99e-09, ts1=1.402e-07, ts2=2.6123e-07, 
+ts3=3.8223e-07, v32=-7.0034e-05, v33=0.00035005, v32b=-7.0228e-05, 
+v31=-0.00061113, sense_lsb_mv=0.48059, sense_up_mv=0.42009, 
+sense_down_mv=0.42028, sense_carry_mv=0.5409, sense_mid_mv=-0.070228, 
+xc33=-2.3539e-06, xs33=0.00038967, xc31=0.00024537, xs31=-0.00044553, 
+dc33=-0.0001195, ds33=0.00048954, dc31=0.00035536, ds31=-0.00054124, 
+alc=-0.23344, als=0.50754, sense_phase_deg=8.1789, drain_phase_deg=-0.034728, 
 drain_lsb_mv=1.1349
 ```
 
@@ -167,28 +179,28 @@ signoff sim exit status 0.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Sense output settles to 1/32 of a 16-LSB code step | at most 8 | 2.5336 | cycles | ff_cold_phigh | 1.6553 | 2.5336 | met on the schematic |
-| Sense output settles to 1/64 of a 16-LSB code step within a slot's auto-zero | at most 5 | 2.8796 | cycles | ff_cold_phigh | 1.9099 | 2.8796 | met on the schematic |
+| Sense output settles to 1/32 of a 16-LSB code step | at most 8 | 2.5394 | cycles | ff_cold_phigh | 1.6311 | 2.5394 | met on the schematic |
+| Sense output settles to 1/64 of a 16-LSB code step within a slot's auto-zero | at most 5 | 2.8859 | cycles | ff_cold_phigh | 1.8723 | 2.8859 | met on the schematic |
 
 Figures printed at each corner:
 
 ```
 sense_settle ff_hot_low: tsupply=9.99e-09, tstep=1.602e-07, 
-vbefore=-8.0739e-05, vfinal=0.0067107, vrefpre=0.47762, 
-settle_step_mv=6.7914, settle_cycles=1.8866, slot_settle_cycles=2.1557, 
-vref_mv=477.62, vref_settle_ns=46.916, zero_settle_ns=35.776
+vbefore=-8.0579e-05, vfinal=0.0066898, vrefpre=0.47226, 
+settle_step_mv=6.7704, settle_cycles=1.8676, slot_settle_cycles=2.1347, 
+vref_mv=472.26, vref_settle_ns=45.981, zero_settle_ns=35.48
 sense_settle ss_cold_plow: tsupply=9.99e-09, tstep=1.6025e-07, 
-vbefore=-6.4897e-05, vfinal=0.0058705, vrefpre=0.47525, 
-settle_step_mv=5.9354, settle_cycles=1.6553, slot_settle_cycles=1.9099, 
-vref_mv=475.25, vref_settle_ns=40.02, zero_settle_ns=38.717
+vbefore=-6.4634e-05, vfinal=0.0058551, vrefpre=0.46483, 
+settle_step_mv=5.9197, settle_cycles=1.6311, slot_settle_cycles=1.8723, 
+vref_mv=464.82, vref_settle_ns=37.93, zero_settle_ns=38.65
 sense_settle ff_cold_phigh: tsupply=9.99e-09, tstep=1.6017e-07, 
-vbefore=-6.1608e-05, vfinal=0.014058, vrefpre=0.56695, settle_step_mv=14.119, 
-settle_cycles=2.5336, slot_settle_cycles=2.8796, vref_mv=566.95, 
-vref_settle_ns=61.891, zero_settle_ns=42.456
-sense_settle tt_hot: tsupply=9.99e-09, tstep=1.602e-07, vbefore=-7.0124e-05, 
-vfinal=0.0068996, vrefpre=0.52714, settle_step_mv=6.9698, 
-settle_cycles=2.3365, slot_settle_cycles=2.6619, vref_mv=527.14, 
-vref_settle_ns=57.78, zero_settle_ns=23.88
+vbefore=-6.1672e-05, vfinal=0.014116, vrefpre=0.57643, settle_step_mv=14.178, 
+settle_cycles=2.5394, slot_settle_cycles=2.8859, vref_mv=576.43, 
+vref_settle_ns=61.39, zero_settle_ns=42.147
+sense_settle tt_hot: tsupply=9.99e-09, tstep=1.602e-07, vbefore=-7.0144e-05, 
+vfinal=0.006889, vrefpre=0.52547, settle_step_mv=6.9591, 
+settle_cycles=2.3224, slot_settle_cycles=2.6347, vref_mv=525.47, 
+vref_settle_ns=56.774, zero_settle_ns=24.245
 ```
 
 ## preamp_loop
@@ -287,42 +299,39 @@ cm5_v=0.6977, cm6_v=0.69362, cm7_v=0.6977, diff7_final_mv=137.57 and 3 more
 
 ## model
 
-Run after make crossings had finished, with the same command and corners
-(signoff sim crossings/crossings.toml model --corner
-ff_cold_phigh,ff_hot_low,ss_cold_plow,tt_hot --samples 0), before model
-joined the make target's bench list. Its exit status was not recorded.
+signoff sim exit status 0.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Peak output PSD, 500 Mb/s pseudo-random bitstream (model) | at most -41 | -41.842 | dBm/MHz | ff_cold_phigh | -47.11 | -41.842 | met on the schematic |
-| Model against transistors, conversion gain at the same corner | at most 1 | 0.066896 | dB | ss_cold_plow | 0.02836 | 0.066896 | met on the schematic |
+| Peak output PSD, 500 Mb/s pseudo-random bitstream (model) | at most -41 | -41.777 | dBm/MHz | ff_cold_phigh | -47.041 | -41.777 | met on the schematic |
+| Model against transistors, conversion gain at the same corner | at most 1 | 0.086964 | dB | ff_hot_low | 0.03881 | 0.086964 | met on the schematic |
 
 Figures printed at each corner:
 
 ```
-model ff_cold_phigh: model_gain_db=-4.1664, model_im3_dbc=-53.482, 
-model_ft_dbc=-36.079, switching_lo=0.59513, switching_mean=0.59221, 
-pair_gm_ms=20.481, gate_amplitude_mv=79.91, chip_cap_ff=106.44, 
-lsb_mv=0.87287, residual_mv=0.87833, noise_dbm_mhz=-100.84, 
-psd_peak_dbm_mhz=-41.842, psd_peak_ghz=4.0005, transistor_gain_db=-4.1948, 
-transistor_im3_dbc=-42.573, gain_error_db=0.02836
-model ff_hot_low: model_gain_db=-8.8362, model_im3_dbc=-56.702, 
-model_ft_dbc=-38.142, switching_lo=0.55303, switching_mean=0.5956, 
-pair_gm_ms=12.849, gate_amplitude_mv=80.818, chip_cap_ff=103.35, 
-lsb_mv=0.69033, residual_mv=0.70873, noise_dbm_mhz=-100.97, 
-psd_peak_dbm_mhz=-46.634, psd_peak_ghz=4.0005, transistor_gain_db=-8.9028, 
-transistor_im3_dbc=-52.301, gain_error_db=0.066587
-model ss_cold_plow: model_gain_db=-7.5846, model_im3_dbc=-51.453, 
-model_ft_dbc=-40.795, switching_lo=0.55632, switching_mean=0.5988, 
-pair_gm_ms=14.414, gate_amplitude_mv=81.908, chip_cap_ff=109.74, 
-lsb_mv=0.48426, residual_mv=0.52416, noise_dbm_mhz=-102.06, 
-psd_peak_dbm_mhz=-45.444, psd_peak_ghz=4.0005, transistor_gain_db=-7.5177, 
-transistor_im3_dbc=-46.843, gain_error_db=0.066896
-model tt_hot: model_gain_db=-9.1583, model_im3_dbc=-59.985, 
-model_ft_dbc=-38.171, switching_lo=0.54758, switching_mean=0.62037, 
-pair_gm_ms=11.911, gate_amplitude_mv=81.588, chip_cap_ff=105.4, 
-lsb_mv=0.69663, residual_mv=0.72861, noise_dbm_mhz=-100.66, 
-psd_peak_dbm_mhz=-47.11, psd_peak_ghz=4.0005, transistor_gain_db=-9.201, 
-transistor_im3_dbc=-51.963, gain_error_db=0.042716
+model ff_hot_low: model_gain_db=-8.7797, transistor_gain_db=-8.8667, 
+gain_error_db=0.086964, model_im3_dbc=-51.292, transistor_im3_dbc=-52.47, 
+im3_error_db=1.1781, model_ft_dbc=-38.138, switching_lo=0.55303, 
+switching_mean=0.59564, pair_gm_ms=12.849, gate_amplitude_mv=80.818, 
+chip_cap_ff=104.79, lsb_mv=0.69033, residual_mv=0.70873, 
+noise_dbm_mhz=-100.9, psd_peak_dbm_mhz=-46.573, psd_peak_ghz=4.0005
+model ss_cold_plow: model_gain_db=-7.5255, transistor_gain_db=-7.4867, 
+gain_error_db=0.03881, model_im3_dbc=-46.324, transistor_im3_dbc=-46.965, 
+im3_error_db=0.64099, model_ft_dbc=-40.784, switching_lo=0.55635, 
+switching_mean=0.59883, pair_gm_ms=14.414, gate_amplitude_mv=81.908, 
+chip_cap_ff=111.31, lsb_mv=0.48426, residual_mv=0.52416, 
+noise_dbm_mhz=-101.99, psd_peak_dbm_mhz=-45.374, psd_peak_ghz=4.0035
+model ff_cold_phigh: model_gain_db=-4.1171, transistor_gain_db=-4.1592, 
+gain_error_db=0.042147, model_im3_dbc=-43.447, transistor_im3_dbc=-42.721, 
+im3_error_db=-0.72614, model_ft_dbc=-36.064, switching_lo=0.59513, 
+switching_mean=0.59232, pair_gm_ms=20.481, gate_amplitude_mv=79.91, 
+chip_cap_ff=108.1, lsb_mv=0.87287, residual_mv=0.87833, 
+noise_dbm_mhz=-100.78, psd_peak_dbm_mhz=-41.777, psd_peak_ghz=4.0005
+model tt_hot: model_gain_db=-9.1019, transistor_gain_db=-9.1693, 
+gain_error_db=0.0674, model_im3_dbc=-51.572, transistor_im3_dbc=-52.128, 
+im3_error_db=0.55659, model_ft_dbc=-38.158, switching_lo=0.54757, 
+switching_mean=0.62042, pair_gm_ms=11.911, gate_amplitude_mv=81.588, 
+chip_cap_ff=107.09, lsb_mv=0.69663, residual_mv=0.72861, 
+noise_dbm_mhz=-100.58, psd_peak_dbm_mhz=-47.041, psd_peak_ghz=4.0005
 ```
 
