@@ -117,7 +117,7 @@ crossings: all
 # in doc/drift.md too.
 drift: all
 	rm -rf build/drift
-	$(PYTHON) -B scripts/drift.py doc/drift.md --out build/drift --jobs 2
+	$(PYTHON) -B scripts/drift.py doc/drift.md --out build/drift --jobs 4 --plot doc/drift.png
 
 # ============================================================================
 # Datasheet plots, outside CI

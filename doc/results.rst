@@ -1,7 +1,7 @@
 .. Written by scripts/results_table.py from the values and tables of
-.. the CI run of commit 0f23142 on 2026-12-23. Regenerate it, never edit it.
+.. the CI run of commit 07e006f on 2026-12-23. Regenerate it, never edit it.
 
-Configuration ``caeltone`` (the CI run of commit 0f23142 on 2026-12-23). A dash marks a corner where the row is not run,
+Configuration ``caeltone`` (the CI run of commit 07e006f on 2026-12-23). A dash marks a corner where the row is not run,
 and a figure over several runs is the worst of the mismatch samples.
 
 .. list-table::
@@ -19,7 +19,7 @@ and a figure over several runs is the worst of the mismatch samples.
    * - Whole circuit calibrates, then upconverts (typical) (``main_typical``)
      - >= -12
      - dB
-     - -7.607
+     - -7.577
      - -
      - -
      - -
@@ -27,26 +27,26 @@ and a figure over several runs is the worst of the mismatch samples.
    * - Whole circuit calibrates, then upconverts (``main``)
      - >= -12
      - dB
-     - -7.607
-     - -7.062
-     - -8.87
-     - -4.45
+     - -7.577
+     - -7.046
+     - -8.862
+     - -4.409
      - met on the schematic
    * - Conversion gain to the 4.5 GHz sideband (``conversion_gain``)
      - >= -12
      - dB
-     - -7.665
-     - -7.106
-     - -8.962
-     - -4.493
+     - -7.63
+     - -7.088
+     - -8.949
+     - -4.449
      - met on the schematic
    * - LO feedthrough after calibration, re 4.5 GHz sideband (``lo_feedthrough``)
      - <= -25
      - dBc
-     - -46.52 (3 runs)
-     - -44.26 (3 runs)
-     - -41.7 (3 runs)
-     - -47.7 (3 runs)
+     - -36.09 (3 runs)
+     - -35.23 (3 runs)
+     - -31.15 (3 runs)
+     - -40.62 (3 runs)
      - met on the schematic
    * - Calibration time from reset release (``calibration_cycles``)
      - <= 48
@@ -59,15 +59,15 @@ and a figure over several runs is the worst of the mismatch samples.
    * - LO+3fbb product at 5.5 GHz, re 4.5 GHz sideband (``lo_plus_3fbb``)
      - <= -30
      - dBc
-     - -48.31
-     - -46.94
-     - -52.99
-     - -42.87
+     - -48.47
+     - -47.06
+     - -53.14
+     - -43
      - met on the schematic
    * - Supply current after calibration, LO source excluded (``supply_current``)
      - <= 3
      - mA
-     - 1.442
+     - 1.447
      - -
      - -
      - -
@@ -75,18 +75,18 @@ and a figure over several runs is the worst of the mismatch samples.
    * - Peak output PSD, 500 Mb/s pseudo-random bitstream (model) (``psd_peak``)
      - <= -41
      - dBm/MHz
-     - -45.56
-     - -45.03
-     - -46.91
-     - -42.16
+     - -45.49
+     - -44.96
+     - -46.84
+     - -42.09
      - met on the schematic
    * - Model against transistors, conversion gain at the same corner (``model_agreement``)
      - <= 1
      - dB
-     - 0.001026
-     - 0.07637
-     - 0.009807
-     - 0.03021
+     - 0.02296
+     - 0.04838
+     - 0.04059
+     - 0.04342
      - met on the schematic
    * - Preamplifier phase margin while auto-zeroing (``preamp_stability``)
      - >= 60
@@ -107,7 +107,7 @@ and a figure over several runs is the worst of the mismatch samples.
    * - Cases run by the logic bench (``logic_cases``)
      - >= 64
      - cases
-     - 134
+     - 163
      - -
      - -
      - -
@@ -131,7 +131,7 @@ and a figure over several runs is the worst of the mismatch samples.
    * - Setup slack at the slow corner, 5% derate (``setup_slack_slow``)
      - >= 0
      - ns
-     - 13.59
+     - 12.26
      - -
      - -
      - -
@@ -139,7 +139,7 @@ and a figure over several runs is the worst of the mismatch samples.
    * - Hold slack at the slow corner, 5% derate (``hold_slack_slow``)
      - >= 0
      - ns
-     - 0.1627
+     - 0.2264
      - -
      - -
      - -
@@ -147,7 +147,7 @@ and a figure over several runs is the worst of the mismatch samples.
    * - Setup slack at the fast corner, 5% derate (``setup_slack_fast``)
      - >= 0
      - ns
-     - 15.37
+     - 15.05
      - -
      - -
      - -
@@ -155,7 +155,7 @@ and a figure over several runs is the worst of the mismatch samples.
    * - Hold slack at the fast corner, 5% derate (``hold_slack_fast``)
      - >= 0
      - ns
-     - 0.1118
+     - 0.1011
      - -
      - -
      - -
@@ -163,34 +163,34 @@ and a figure over several runs is the worst of the mismatch samples.
    * - LO feedthrough before calibration (printed beside the row lo_feedthrough) (``lo_feedthrough_precal``)
      - printed (stretch)
      - dBc
-     - -27.8 (3 runs)
-     - -27.89 (3 runs)
-     - -28.02 (3 runs)
-     - -27.08 (3 runs)
+     - -27.99 (3 runs)
+     - -28.01 (3 runs)
+     - -28.17 (3 runs)
+     - -27.19 (3 runs)
      - measured on the schematic (stretch)
    * - LO feedthrough after calibration (stretch) (``lo_feedthrough_stretch``)
      - <= -35 (stretch)
      - dBc
-     - -46.52 (3 runs)
-     - -44.26 (3 runs)
-     - -41.7 (3 runs)
-     - -47.7 (3 runs)
-     - met on the schematic (stretch)
+     - -36.09 (3 runs)
+     - -35.23 (3 runs)
+     - -31.15 (3 runs)
+     - -40.62 (3 runs)
+     - missed on the schematic (stretch)
    * - Conversion gain (stretch) (``conversion_gain_stretch``)
      - >= -8 (stretch)
      - dB
-     - -7.665
-     - -7.106
-     - -8.962
-     - -4.493
+     - -7.63
+     - -7.088
+     - -8.949
+     - -4.449
      - missed on the schematic (stretch)
    * - Sense output per LSB about mid-code, positive for the wiring of the top level (``sense_per_lsb``)
      - >= 0.3
      - mV
-     - 0.5399
-     - 0.5632
-     - 0.4942
-     - 0.6702
+     - 0.5374
+     - 0.5626
+     - 0.4861
+     - 0.6715
      - met on the schematic
    * - Held differential baseband level reaching the pair gates (``gate_dc_ratio``)
      - >= 0.95
@@ -230,7 +230,7 @@ and a figure over several runs is the worst of the mismatch samples.
      - 27.02
      - 27.52
      - 25.77
-     - 20.02
+     - 20.01
      - met on the schematic
    * - vcm within 1 mV of its final value, from the supply ramp's end (``start_up_vcm``)
      - <= 80
@@ -238,15 +238,15 @@ and a figure over several runs is the worst of the mismatch samples.
      - 36.02
      - 46.77
      - 40.77
-     - 26.52
+     - 26.51
      - met on the schematic
    * - Sense switch-side reference within 1 mV, from the supply ramp's end (``start_up_vref``)
      - <= 80
      - ns
-     - 52.77
-     - 65.27
-     - 73.52
-     - 38.27
+     - 52.27
+     - 63.27
+     - 71.27
+     - 38.26
      - met on the schematic
    * - Gate difference at code 48 within a quarter LSB, from the supply ramp's end (``start_up_gates``)
      - <= 80
@@ -254,15 +254,23 @@ and a figure over several runs is the worst of the mismatch samples.
      - 26.52
      - 41.52
      - 45.02
-     - 23.77
+     - 23.76
      - met on the schematic
    * - Sense output at code 48 within 0.12 mV, from the supply ramp's end (``start_up_sense``)
      - <= 80
      - ns
-     - 44.77
-     - 37.52
-     - 67.27
-     - 26.52
+     - 44.52
+     - 39.02
+     - 67.02
+     - 26.51
+     - met on the schematic
+   * - Sense path and preamp settled as at start-up, from sense_en rising with the supply up (``start_up_wake``)
+     - <= 100
+     - ns
+     - 67.16
+     - 90.78
+     - 90.58
+     - 51.69
      - met on the schematic
    * - Phase margin of the nb buffer loop (``bias_nb_stability``)
      - >= 60
@@ -280,8 +288,24 @@ and a figure over several runs is the worst of the mismatch samples.
      - 75.33
      - 72.69
      - met on the schematic
+   * - Feedthrough after a recalibration, 12 mV input offset, restored mid-code before it (``recal_feedthrough``)
+     - <= -35
+     - dBc
+     - -48.5
+     - -43.36
+     - -41.34
+     - -51.01
+     - met on the schematic
+   * - Recalibration time from the request edge to done (``recal_cycles``)
+     - <= 52
+     - cycles
+     - 51
+     - 51
+     - 51
+     - 51
+     - met on the schematic
 
-Configuration ``mixer`` (the CI run of commit 0f23142 on 2026-12-23). A dash marks a corner where the row is not run,
+Configuration ``mixer`` (the CI run of commit 07e006f on 2026-12-23). A dash marks a corner where the row is not run,
 and a figure over several runs is the worst of the mismatch samples.
 
 .. list-table::
@@ -299,13 +323,13 @@ and a figure over several runs is the worst of the mismatch samples.
    * - Conversion gain to the 4.5 GHz sideband, mixer extracted (``conversion_gain``)
      - >= -12
      - dB
-     - -8.137
-     - -7.517
-     - -9.391
-     - -4.998
+     - -8.062
+     - -7.467
+     - -9.344
+     - -4.913
      - met
 
-Configuration ``dac`` (the CI run of commit 0f23142 on 2026-12-23). A dash marks a corner where the row is not run,
+Configuration ``dac`` (the CI run of commit 07e006f on 2026-12-23). A dash marks a corner where the row is not run,
 and a figure over several runs is the worst of the mismatch samples.
 
 .. list-table::
@@ -329,7 +353,7 @@ and a figure over several runs is the worst of the mismatch samples.
      - 20.39
      - met
 
-Configuration ``sense`` (the CI run of commit 0f23142 on 2026-12-23). A dash marks a corner where the row is not run,
+Configuration ``sense`` (the CI run of commit 07e006f on 2026-12-23). A dash marks a corner where the row is not run,
 and a figure over several runs is the worst of the mismatch samples.
 
 .. list-table::
@@ -347,21 +371,21 @@ and a figure over several runs is the worst of the mismatch samples.
    * - Sense output settles to 1/32 of a 16-LSB code step, sense mixer extracted (``sense_settling``)
      - <= 8
      - cycles
-     - 1.869
-     - 2.341
-     - 2.602
-     - 1.369
+     - 1.87
+     - 2.34
+     - 2.584
+     - 1.372
      - met
    * - Sense output settles to 1/64 of a 16-LSB code step within a slot's auto-zero (``sense_slot_settling``)
      - <= 5
      - cycles
-     - 2.162
-     - 2.717
-     - 3.019
-     - 1.579
+     - 2.163
+     - 2.715
+     - 2.997
+     - 1.582
      - met
 
-Figures printed by the ``model`` bench of ``caeltone`` (the CI run of commit 0f23142 on 2026-12-23).
+Figures printed by the ``model`` bench of ``caeltone`` (the CI run of commit 07e006f on 2026-12-23).
 
 .. list-table::
    :header-rows: 1
@@ -372,19 +396,39 @@ Figures printed by the ``model`` bench of ``caeltone`` (the CI run of commit 0f2
      - ss_hot
      - ff_cold
    * - ``model_gain_db``
-     - -7.664
-     - -7.182
-     - -8.952
-     - -4.463
+     - -7.607
+     - -7.136
+     - -8.908
+     - -4.406
+   * - ``transistor_gain_db``
+     - -7.63
+     - -7.088
+     - -8.949
+     - -4.449
+   * - ``gain_error_db``
+     - 0.02296
+     - 0.04838
+     - 0.04059
+     - 0.04342
    * - ``model_im3_dbc``
-     - -55.58
-     - -50.95
-     - -55.99
-     - -53.97
+     - -48.06
+     - -46.49
+     - -52.15
+     - -43.6
+   * - ``transistor_im3_dbc``
+     - -48.47
+     - -47.06
+     - -53.14
+     - -43
+   * - ``im3_error_db``
+     - 0.4158
+     - 0.564
+     - 0.9846
+     - -0.6038
    * - ``model_ft_dbc``
-     - -38.61
-     - -38.54
-     - -38.12
+     - -38.6
+     - -38.52
+     - -38.09
      - -38.22
    * - ``switching_lo``
      - 0.5619
@@ -395,7 +439,7 @@ Figures printed by the ``model`` bench of ``caeltone`` (the CI run of commit 0f2
      - 0.6108
      - 0.5958
      - 0.6025
-     - 0.5916
+     - 0.5917
    * - ``pair_gm_ms``
      - 14
      - 14.82
@@ -407,10 +451,10 @@ Figures printed by the ``model`` bench of ``caeltone`` (the CI run of commit 0f2
      - 83.6
      - 77.54
    * - ``chip_cap_ff``
-     - 106.4
-     - 110.7
-     - 109.8
-     - 105.5
+     - 108.1
+     - 112.5
+     - 111.7
+     - 106.9
    * - ``lsb_mv``
      - 0.6685
      - 0.6425
@@ -422,32 +466,17 @@ Figures printed by the ``model`` bench of ``caeltone`` (the CI run of commit 0f2
      - 0.7488
      - 0.6613
    * - ``noise_dbm_mhz``
-     - -101.3
-     - -101.7
-     - -99.75
      - -101.2
+     - -101.6
+     - -99.7
+     - -101.1
    * - ``psd_peak_dbm_mhz``
-     - -45.56
-     - -45.03
-     - -46.91
-     - -42.16
+     - -45.49
+     - -44.96
+     - -46.84
+     - -42.09
    * - ``psd_peak_ghz``
      - 4
      - 4
      - 4
      - 4
-   * - ``transistor_gain_db``
-     - -7.665
-     - -7.106
-     - -8.962
-     - -4.493
-   * - ``transistor_im3_dbc``
-     - -48.31
-     - -46.94
-     - -52.99
-     - -42.87
-   * - ``gain_error_db``
-     - 0.001026
-     - 0.07637
-     - 0.009807
-     - 0.03021

@@ -66,7 +66,7 @@ def report(results, jobs):
         "run is at the corner's own temperature with that code restored through load,",
         "held and measured, then recalibrated and measured again. The commands were",
         f"`signoff sim {CONFIG} recal --corner CORNER --samples 0 --at temp=27 --at load=0`",
-        "and `... --at code_in=CODE`, two corners at a time." if jobs > 1 else "and `... --at code_in=CODE`.",
+        f"and `... --at code_in=CODE`, {jobs} corners at a time." if jobs > 1 else "and `... --at code_in=CODE`.",
         "",
         "## 1. Results",
         "",
@@ -91,12 +91,34 @@ def report(results, jobs):
     return "\n".join(lines) + "\n"
 
 
+def plot(results, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    names = [corner for corner, *_ in results]
+    position = range(len(names))
+    figure, axes = plt.subplots(figsize=(6, 3.5), dpi=100)
+    for key, label, marker in (("ft_held_dbc", "code from 27 C held", "o"),
+                               ("ft_recal_dbc", "after recalibration", "s")):
+        values = [held.get(key, float("nan")) for *_, held in results]
+        axes.plot(position, values, marker, label=label)
+    axes.axhline(-35, color="gray", linestyle="--", label="recal_feedthrough row")
+    axes.set_xticks(list(position), names)
+    axes.set_ylabel("LO feedthrough (dBc)")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
 def main(argv=None):
     arguments = argparse.ArgumentParser(description=__doc__)
     arguments.add_argument("report")
     arguments.add_argument("--corners", default="tt,ss_cold,ss_hot,ff_cold")
     arguments.add_argument("--out", default="build/drift")
     arguments.add_argument("--jobs", type=int, default=2)
+    arguments.add_argument("--plot", help="PNG of the held and recalibrated feedthrough")
     options = arguments.parse_args(argv)
 
     out = Path(options.out)
@@ -104,6 +126,8 @@ def main(argv=None):
     with ThreadPoolExecutor(options.jobs) as pool:
         results = list(pool.map(lambda corner: drift(corner, out), options.corners.split(",")))
     Path(options.report).write_text(report(results, options.jobs))
+    if options.plot:
+        plot(results, options.plot)
     return 0 if all(status == 0 and search_status == 0 and all(name in held for name in COLUMNS)
                     for _, search_status, _, status, held in results) else 1
 
