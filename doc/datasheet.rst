@@ -63,7 +63,8 @@ search in SystemVerilog.
      - StrongARM latch and SR latch
      - schematic
    * - cal_search
-     - successive-approximation search, two-flop reset synchroniser
+     - successive-approximation search, two-flop reset synchroniser,
+       recalibration on request and restore of a stored code
      - RTL, synthesised and routed on sky130_fd_sc_hd
 
 2. Pins
@@ -107,8 +108,43 @@ The top level ``caeltone`` has the following pins.
      - output
      - comparator decision to cal_search
 
-The search ``cal_search`` has the ports clk (50 MHz), rst_n (asynchronous
-assertion, synchronised release), cmp, d[5:0], sense_en, az, strobe and done.
+The search ``cal_search`` has the following ports.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - input
+     - 50 MHz clock
+   * - rst_n
+     - input
+     - reset, asserted asynchronously, released through two flops
+   * - cmp
+     - input
+     - comparator decision
+   * - recal
+     - input
+     - recalibration request, synchronised by two flops; a rising edge
+       while done is high starts a new search, and is ignored otherwise
+   * - load
+     - input
+     - sampled at reset release; high restores code_in with no search
+   * - code_in[5:0]
+     - input
+     - stored, factory or test code for load
+   * - d[5:0]
+     - output
+     - DAC code
+   * - sense_en, az, strobe
+     - output
+     - sense path enable, preamplifier auto-zero, comparator strobe
+   * - done
+     - output
+     - high while the code is final; low during a search
 
 3. Operating conditions
 -----------------------
@@ -164,27 +200,27 @@ model.
      - Source
    * - Conversion gain, system bench at tt
      - >= -12 dB
-     - -7.61 dB
+     - -7.58 dB
      - tt
      - transistors, system bench
    * - Conversion gain, system bench
      - >= -12 dB
-     - -8.87 dB (-4.45 dB at ff_cold)
+     - -8.86 dB (-4.41 dB at ff_cold)
      - ss_hot
      - transistors, system bench
    * - Conversion gain, tone at mid-code
      - >= -12 dB
-     - -8.96 dB (-4.49 dB at ff_cold)
+     - -8.95 dB (-4.45 dB at ff_cold)
      - ss_hot
      - transistors, upconvert bench
    * - LO feedthrough after calibration, 16 runs
      - <= -25 dBc
-     - -41.7 dBc
-     - ss_hot sample 1
+     - -31.2 dBc
+     - ss_hot sample 2
      - transistors, system bench
    * - LO feedthrough before calibration (printed)
      - none
-     - -27.1 dBc
+     - -27.2 dBc
      - ff_cold sample 2
      - transistors, system bench
    * - Calibration time from reset release
@@ -194,22 +230,22 @@ model.
      - transistors, system bench
    * - LO+3fbb at 5.5 GHz
      - <= -30 dBc
-     - -42.9 dBc
+     - -43.0 dBc
      - ff_cold
      - transistors, upconvert bench
    * - Supply current after calibration
      - <= 3 mA
-     - 1.44 mA
+     - 1.45 mA
      - tt
      - transistors, system bench
    * - Peak output PSD, 500 Mb/s PRBS
      - <= -41 dBm/MHz
-     - -42.16 dBm/MHz
+     - -42.09 dBm/MHz
      - ff_cold
      - model
    * - Model against transistors, conversion gain
      - <= 1 dB
-     - 0.08 dB
+     - 0.05 dB
      - ss_cold
      - model and transistors
    * - Preamplifier phase margin while auto-zeroing
@@ -219,7 +255,7 @@ model.
      - transistors, preamp_loop bench
    * - Logic bench failures, cases
      - 0, >= 64
-     - 0 of 134
+     - 0 of 163
      - one corner
      - Verilator
    * - Unknown outputs after reset
@@ -229,14 +265,31 @@ model.
      - Icarus
    * - Routing violations, slack at slow and fast
      - 0, >= 0 ns
-     - 0, setup 13.59 and 15.37 ns, hold 0.163 and 0.112 ns
+     - 0, setup 12.26 and 15.05 ns, hold 0.226 and 0.101 ns
      - flow corners
      - OpenROAD, OpenSTA
+   * - Feedthrough after a recalibration, 12 mV offset (own row)
+     - <= -35 dBc
+     - -41.3 dBc
+     - ss_hot
+     - transistors, recal bench
+   * - Recalibration time from the request edge (own row)
+     - <= 52 cycles
+     - 51 cycles
+     - every corner
+     - transistors, recal bench
+   * - Sense path wake from sense_en (own row)
+     - <= 100 ns
+     - 90.8 ns
+     - ss_cold
+     - transistors, startup bench
 
 The stretch rows are feedthrough after calibration at most -35 dBc, which
-every run meets (-41.7 dBc at worst), and conversion gain at least -8 dB,
-which tt meets (-7.61 dB) and ss_hot misses (-8.87 dB in the system bench,
--8.96 dB in the upconvert bench).
+14 of 16 runs meet and ss_hot samples 1 and 2 miss (-34.1 and -31.2 dBc,
+section 6), and conversion gain at least -8 dB, which tt meets (-7.58 dB)
+and ss_hot misses (-8.86 dB in the system bench, -8.95 dB in the upconvert
+bench). Every figure in this section is from the CI run of commit 07e006f
+on 2026-12-23, which ran alone on a clean clone.
 
 5. Results at every corner
 --------------------------
@@ -284,24 +337,129 @@ The search decides the following at each corner in the CI run named in
 section 5. Calibration takes 45 cycles from reset release in every run,
 nominal and mismatch samples alike, against at most 48. With nominal
 devices the pair has no offset, so the search ends at mid-code and the
-feedthrough is the circuit's own (-51.0 dBc at ss_hot to -54.4 dBc at
+feedthrough is the circuit's own (-50.7 dBc at ss_hot to -54.8 dBc at
 ff_cold). The mismatch samples (three a corner, fixed seeds) start from
--27.1 to -38.0 dBc before calibration and end at -41.7 dBc or lower
-after it, against at most -25 dBc (row lo_feedthrough) and the -35 dBc
-stretch row.
+-27.2 to -37.3 dBc before calibration and end at -31.2 dBc or lower
+after it, against at most -25 dBc (row lo_feedthrough). Five samples end
+between -31.2 and -36.1 dBc, one to two and a half LSB from the best code
+(ss_hot sample 2 ends at code 33, where code 35 or 36 nulls the offset),
+so the -35 dBc stretch row is missed twice at ss_hot. The previous CI run
+read -41.7 dBc at worst. The pair and DAC draws of the samples are the
+same in both runs (the feedthrough before calibration repeats), but the
+sense cell gained 25 devices, so the draws of the sense switches, the
+preamplifier and the comparator changed. A scratch run that gave the
+preamplifier and comparator their earlier draws ended at -46.3 and
+-42.1 dBc in the same two samples, so the chain error exceeds its one-LSB
+budget for some draws of those blocks at ss_hot (open item
+feedthrough-stretch).
 
 The chain bench steps the code one and sixteen LSB either side of balance
 and reads the comparator. It decides right at every corner, with the sense
 output per LSB at 0.49 mV (ss_hot) to 0.67 mV (ff_cold) and 0.37 mV at the
 crossing of ss, 1.62 V, -40 C with passives low. The sense phase reads
-4.1 deg (ss_hot) to 19.2 deg (ff_cold).
+4.2 deg (ss_hot) to 19.2 deg (ff_cold).
+
+The code that nulls an input offset moves with temperature, because the
+trim is a unit current times a res_high_po gate resistor, and because the
+gm that turns the capacitive feedthrough into an equivalent offset moves
+too. The search therefore recalibrates on request and can restore a stored
+code at reset.
+
+A recalibration runs as follows. The host must hold both baseband inputs
+idle at vcm while done is low, because the search senses the feedthrough
+at the drains and any tone there is read as offset.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Clock edge after the recal edge
+     - Action
+   * - 1 and 2
+     - recal passes the two synchronising flops, and the edge is detected
+       while done is high (a request while searching or in reset is
+       ignored)
+   * - 3
+     - done falls, sense_en and az rise, the code goes to mid-scale
+   * - 3 to 8
+     - wake: five cycles for vref, the sense filter, the preamplifier's
+       plate reference and plates to settle from off (at most 91 ns at the
+       slow corners, row start_up_wake)
+   * - 8 to 50
+     - six slots of seven cycles, as at power-up
+   * - 51
+     - done rises, sense_en falls
+
+With load high at reset release the search takes code_in into d on the
+first edge after the reset synchroniser, raises done and turns the sense
+path off, with no search. A reset during a recalibration aborts it, and
+the next release starts a power-up search or a restore.
+
+The recal bench restores mid-code (32) through load against a 12 mV offset
+in series with bbp, measures the feedthrough with the code held, requests a
+recalibration and measures again, with nominal devices (CI run of commit
+07e006f). The feedthrough is relative to the 4.5 GHz sideband.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - Feedthrough with code 32 held (dBc)
+     - -13.5
+     - -13.6
+     - -13.8
+     - -12.8
+   * - Code after recalibration
+     - 50
+     - 50
+     - 49
+     - 50
+   * - Feedthrough after recalibration (dBc)
+     - -48.5
+     - -43.4
+     - -41.3
+     - -51.0
+   * - Cycles from the request edge to done
+     - 51
+     - 51
+     - 51
+     - 51
+
+At ss_hot the search ends on code 49, while code 50 gives lower
+feedthrough there (-48.0 dBc held at 125 C in the drift run below), so the chain's
+last decision errs by about half an LSB at that corner. The
+recal_feedthrough row holds with 6.3 dB of margin.
+
+The drift run (``make drift``, 2026-12-23, recorded in ``doc/drift.md``)
+calibrates at 27 C with each corner's process and supply against the same
+12 mV offset, then restores that code at the corner's own temperature,
+holds it and recalibrates. The power-up search finds code 50 at 27 C at
+every corner. Held at the corner's temperature, code 50 leaves -48.4 dBc
+(tt), -43.4 dBc (ss_cold), -48.0 dBc (ss_hot) and -51.1 dBc (ff_cold).
+The recalibration keeps code 50 except at ss_hot, where it moves to 49 and
+reads -41.3 dBc, 6.6 dB worse than the held code, within the -35 dBc row.
+For this offset the held code serves over temperature, and a
+recalibration is worth its 1 us of idle baseband only where the offset
+itself has drifted.
+
+.. image:: drift.png
 
 7. Start-up
 -----------
 
 A supply ramp of 10 ns is followed by reset release 83 ns after the ramp
 ends in the system bench. The start-up bench brings up the supply with the
-code at 48 and times every bias node to its final value.
+code at 48 and times every bias node to its final value. A second run
+holds sense_en and az low through the ramp and raises them 100 ns later,
+and times the sense path's wake (vref, the sense output and its common
+mode, the preamplifier's plate reference, plates and output common mode)
+from the sense_en edge. Off, the filter and plate nodes float and leak
+toward vss, so they start near 0 V, which is the slow case.
 
 The start-up bench gives the following settling times from the end of the
 supply ramp, in ns, against at most 80 ns (rows of the project's own), with
@@ -328,9 +486,9 @@ in section 5).
      - 40.8
      - 26.5
    * - Sense reference vref, 1 mV
-     - 52.8
-     - 65.3
-     - 73.5
+     - 52.3
+     - 63.3
+     - 71.3
      - 38.3
    * - Gate difference at code 48, a quarter LSB
      - 26.5
@@ -338,15 +496,20 @@ in section 5).
      - 45.0
      - 23.8
    * - Sense output at code 48, 0.12 mV
-     - 44.8
-     - 37.5
-     - 67.3
+     - 44.5
+     - 39.0
+     - 67.0
      - 26.5
    * - Preamplifier output common mode, 5 mV
      - 68.4
      - 61.8
      - 86.5
      - 55.1
+   * - Sense path wake from sense_en rising, supply up (against 100 ns)
+     - 67.2
+     - 90.8
+     - 90.6
+     - 51.7
 
 The nb buffer loop and the replica loop that sets vcm have at least 67.6 deg
 and 72.7 deg of phase margin, both at ff_cold.
@@ -354,16 +517,50 @@ and 72.7 deg of phase margin, both at ff_cold.
 8. Supply current
 -----------------
 
-The supply current after calibration, LO source excluded, is 1.44 mA at tt
+The supply current after calibration, LO source excluded, is 1.45 mA at tt
 against at most 3 mA, of which the pair draws 1.16 mA. It reads 1.32 mA at
-ss_cold, 1.53 mA at ss_hot and 1.49 mA at ff_cold, because the replica bias
-holds gm rather than current. The sense path, preamplifier and comparator
-draw no current after calibration.
+ss_cold, 1.53 mA at ss_hot and 1.49 mA at ff_cold, because the replica's
+switch copy raises the pair's drive where the tail switch is weak. The
+preamplifier and comparator draw no current after calibration, and the
+sense path draws only the 5 uA of the divider that holds vref while off.
 
-The peak drain-source voltage of the pair is 1.90 V at tt, 1.73 V at
-ss_cold, 1.70 V at ss_hot and 2.13 V at ff_cold, above the 1.8 V rating of
-nfet_01v8 at tt and ff_cold (section 13). The tail switch sees at most
-0.28 V.
+The devices see the following peak voltages after calibration, with the
+tone running and the sense path off (system bench, 1020 to 1040 ns, CI run
+of commit 07e006f). The 1.8 V devices are specified for supplies up to
+1.98 V, which is the figure they are held against.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Peak voltage (V)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - Pair M1, M2, drain to source
+     - 1.90
+     - 1.73
+     - 1.70
+     - 2.13
+   * - Tail switch M3, drain to source
+     - 0.24
+     - 0.22
+     - 0.28
+     - 0.23
+   * - Sense switches, gate to drain or source
+     - 1.33
+     - 1.22
+     - 1.21
+     - 1.47
+
+The pair exceeds 1.98 V at ff_cold by 0.15 V, because its drains swing
+about the supply (section 13). While the sense path is off, both legs of
+the vref divider are cut and a 360 kohm divider of the same ratio holds
+vref near 0.5 V, so the sense switches stay within the supply; before,
+vref rose to the supply with the drain swing on top (about 2.11 V against
+a gate at 0 V). The divider's own switches see about the supply from gate to drain while
+off, by reading of the netlist; no bench prints that figure.
 
 9. Output spectrum and PSD
 --------------------------
@@ -394,30 +591,30 @@ run that the same bench makes (model bench in the CI run named in section
      - ss_hot
      - ff_cold
    * - PSD peak, model (dBm/MHz)
-     - -45.56
-     - -45.03
-     - -46.91
-     - -42.16
+     - -45.49
+     - -44.96
+     - -46.84
+     - -42.09
    * - Conversion gain, model (dB)
-     - -7.66
-     - -7.18
-     - -8.95
-     - -4.46
+     - -7.61
+     - -7.14
+     - -8.91
+     - -4.41
    * - Conversion gain, transistors (dB)
-     - -7.67
-     - -7.11
-     - -8.96
-     - -4.49
+     - -7.63
+     - -7.09
+     - -8.95
+     - -4.45
    * - LO+3fbb, model (dBc)
-     - -55.6
-     - -51.0
-     - -56.0
-     - -54.0
+     - -48.1
+     - -46.5
+     - -52.2
+     - -43.6
    * - LO+3fbb, transistors (dBc)
-     - -48.3
-     - -46.9
-     - -53.0
-     - -42.9
+     - -48.5
+     - -47.1
+     - -53.1
+     - -43.0
    * - Feedthrough from the DAC residual, model (dBc)
      - -38.6
      - -38.5
@@ -429,24 +626,24 @@ run that the same bench makes (model bench in the CI run named in section
      - 0.75
      - 0.66
    * - On-chip capacitance a drain (fF)
-     - 106
-     - 111
-     - 110
-     - 106
+     - 108
+     - 113
+     - 112
+     - 107
    * - Noise into the antenna, estimate (dBm/MHz)
-     - -101.3
-     - -101.7
-     - -99.8
      - -101.2
+     - -101.6
+     - -99.7
+     - -101.1
 
 The peak lies in the 1 MHz bin of the carrier at every corner, where the
 bitstream's continuum is highest and the residual's line adds to it. The
-margin at ff_cold is 1.2 dB. A residual offset of about 2.1 mV after
+margin at ff_cold is 0.9 dB. A residual offset of about 2.1 mV after
 calibration (about -29 dBc of feedthrough at ff_cold) would use it up, so
 the PSD row holds for the residuals that the mismatch samples of the system
 bench leave (section 4). At the crossing of ff, 1.98 V, -40 C with passives
-high, the model reads -41.84 dBm/MHz with the transistors' gain at
--4.19 dB (recorded in the crossing runs).
+high, the model reads -41.78 dBm/MHz with the transistors' gain at
+-4.16 dB (recorded in the crossing runs).
 
 10. Model
 ---------
@@ -470,9 +667,14 @@ the whole circuit beside it.
        gate steps, so the LO edges are those the tail switch sees
      - ``norton.sp``, drains held at the supply, real LO
    * - gm nonlinearity
-     - odd part of the pair's transfer with the tail on, sine harmonics at
-       the gate amplitude, compression of the bit levels
-     - ``pair.sp``, slow differential ramp
+     - LO term of the drain current in each LO period against that
+       period's mean gate voltage, with the tail switching, so the pair's
+       transfer through the open half of the LO is included; the ratio
+       of the third to the first harmonic of its odd part at the gate
+       amplitude gives LO+3fbb. The bit levels are compressed by the
+       pair's transfer with the tail on.
+     - ``switched.sp``, slow differential ramp with the tail switching;
+       ``pair.sp``, slow ramp with the tail on
    * - Gate transfer
      - inputs to gates, 1 at low frequency and about 0.85 above the
        coupling corner, applied to the bitstream's spectrum
@@ -500,9 +702,12 @@ term of the normalised switching function, B1 the pair's output at the tone
 and A_g the gate amplitude. The PSD is the power into the antenna in each
 1 MHz bin of 3 to 6 GHz for a PRBS-15 (32767 bits, x^15 + x^14 + 1) of
 500 Mb/s NRZ with 200 ps linear edges, repeated, so every line of the
-sequence is counted. The model departs from the transistors on LO+3fbb,
-because its nonlinearity is that of the pair with the tail held on, while
-the switched pair with swinging drains distorts more.
+sequence is counted. The pair keeps conducting while the tail switch is
+open, charging the tail node at a falling current, and that half of the LO
+period carries much of the cubic term. With the transfer taken through the
+switched tail, the model's LO+3fbb lies within 1.2 dB of the transistors'
+at the four corners and the crossings (it read 3 to 11 dB low with the tail
+held on).
 
 11. Search logic
 ----------------
@@ -522,23 +727,28 @@ not depend on the corner of the analog blocks.
      - Figure
      - Method
    * - Testbench failures
-     - 0 of 134 cases
+     - 0 of 163 cases
      - offsets from -33.25 to +33.25 LSB in half-LSB steps, each a quarter
        LSB off a decision level, reset released at a different clock phase
        in each case; final code, done at the 45th edge, sense_en with done,
-       az and strobe within each slot, code steps at slot edges only
+       az and strobe within each slot, code steps at slot edges only.
+       Recal requests in reset, during the synchroniser, while searching
+       and when done; restores of six codes through load; a reset in the
+       middle of a recalibration; done low from the request, the wake,
+       the slots and the 52-cycle limit
    * - Unknown outputs after reset
      - 0
      - Icarus, reset at power-up with cmp unknown, and again in the third
-       slot of a search
+       slot of a search, with recal, load and code_in at 0, 1 and unknown
    * - Routing violations
      - 0
-     - OpenROAD flow, 61 cells after synthesis in a 60 by 60 um core
+     - OpenROAD flow, 1491 um2 of standard cells placed in a 60 by 60 um
+       core
    * - Setup and hold slack, slow
-     - 13.59 ns, 0.163 ns
+     - 12.26 ns, 0.226 ns
      - ss_n40C_1v60 with maximum RC, 5% derate
    * - Setup and hold slack, fast
-     - 15.37 ns, 0.112 ns
+     - 15.05 ns, 0.101 ns
      - ff_n40C_1v95 with minimum RC, 5% derate
 
 No Liberty of the cell library is characterised at 125 C or at 1.62 V, so
@@ -577,10 +787,11 @@ the extraction adds, over every net of the cell.
      - 95 single-finger units 0.42/12 in a common-centroid 5 by 19 array
        inside a ring of 52 dummies, gate resistors in res_high_po
    * - sense
-     - 2638
-     - 130
+     - 3577
+     - not read
      - coupling and filter MIMs in cross-quad, the two switch stacks
-       mirrored side by side
+       mirrored side by side, the 24-strip hold divider in a row below
+       the MIMs
 
 .. image:: layout_mixer.png
 
@@ -592,8 +803,9 @@ the extraction adds, over every net of the cell.
 --------------
 
 Every binding row of the specification is met at every corner in the CI
-run named in section 5. The following stand open, and
-``signoff/pending`` holds the first of them.
+run of commit 07e006f. The following stand open, and ``signoff/pending``
+holds the CI time, the gain window, the PSD margin and the feedthrough
+stretch figure.
 
 .. list-table::
    :header-rows: 1
@@ -602,25 +814,31 @@ run named in section 5. The following stand open, and
    * - Item
      - State
    * - CI time
-     - The whole check took 7464 s on 8 cores in the CI run named in
-       section 5, against an aim of 30 minutes. The 16 system runs that
-       the specification asks for dominate it (1700 to 2200 s each under
-       full load). Three attempts to shorten the system bench are recorded
-       in the note on its run time.
+     - The whole check took 3516 s on 8 cores in the CI run of commit
+       07e006f, which ran alone on a clean clone, against an aim of 30
+       minutes. The 16 system runs take 650 to 900 s each and the four
+       recal runs 810 to 900 s, in three waves.
+   * - Gain window
+     - Conversion gain spans -8.95 dB (ss_hot) to -4.45 dB (ff_cold) over
+       the corners and -9.17 to -4.16 dB over the crossings, against a
+       window of -8 to -5.3 dB. At equal current, process, supply,
+       passives and the difference between benches take 2.6 to 2.8 dB of
+       the 2.7 dB window, so the replica bias would need a process-sensing
+       term. Eight attempts are recorded in the note on the gain window
+       budget, and the bias is unchanged.
+   * - Stretch gain
+     - Conversion gain at ss_hot is -8.86 dB in the system bench against
+       the -8 dB stretch row, which gates nothing.
+   * - PSD margin
+     - The PSD row holds with 0.9 dB at ff_cold (0.8 dB at the crossing of
+       ff, 1.98 V, -40 C with passives high), short of the 2 dB aimed for.
+   * - Feedthrough stretch
+     - ss_hot samples 1 and 2 end at -34.1 and -31.2 dBc after
+       calibration, against the -35 dBc stretch row (section 6). The
+       binding row holds with 6 dB of margin. The chain error exceeds one
+       LSB for some preamplifier and comparator draws at ss_hot.
    * - Drain voltage
      - The pair's peak drain-source voltage is 1.90 V at tt and 2.13 V at
-       ff_cold, above the 1.8 V rating of nfet_01v8 and below the plan's
-       2.2 V. No row judges it.
-   * - Stretch gain
-     - Conversion gain at ss_hot is -8.87 dB against the -8 dB stretch
-       row, which gates nothing.
-   * - Model departures
-     - The model's LO+3fbb is 3 to 11 dB below the transistors', because
-       its nonlinearity is that of the pair with the tail held on. Its
-       noise is an estimate from .noise with the tail held on.
-   * - PSD margin
-     - The PSD row holds with 1.2 dB at ff_cold (0.8 dB at the crossing of
-       ff, 1.98 V, -40 C with passives high). The model's carrier line
-       uses the DAC's rounding residual, while the system bench's mismatch
-       samples leave up to -47.7 dBc at ff_cold, so the line stays far
-       below the continuum.
+       ff_cold, above 1.98 V at ff_cold. No row judges it.
+   * - Model noise
+     - The noise is an estimate from .noise with the tail held on.
