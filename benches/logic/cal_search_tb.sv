@@ -163,8 +163,13 @@ module cal_search_tb;
     return schedule != RESTORE && from_first >= 7 && from_first <= 42 && from_first % 7 == 0;
   endfunction
 
+  // mid-code, sense path on and auto-zeroing, no strobe, not done
+  function automatic bit at_search_start();
+    return d === MID_CODE && sense_en === 1'b1 && az === 1'b1 && strobe === 1'b0 && done === 1'b0;
+  endfunction
+
   task automatic check_reset_state(string when);
-    if (d !== MID_CODE || sense_en !== 1'b1 || az !== 1'b1 || strobe !== 1'b0 || done !== 1'b0)
+    if (!at_search_start())
       fail(RESET_STATE, $sformatf("%s d=%b sense_en=%b az=%b strobe=%b done=%b",
                                   when, d, sense_en, az, strobe, done));
   endtask
@@ -176,7 +181,7 @@ module cal_search_tb;
   endtask
 
   task automatic check_wake(int edge_count);
-    if (d !== MID_CODE || sense_en !== 1'b1 || az !== 1'b1 || strobe !== 1'b0 || done !== 1'b0)
+    if (!at_search_start())
       fail(WAKE, $sformatf("at edge %0d d=%b sense_en=%b az=%b strobe=%b done=%b",
                            edge_count, d, sense_en, az, strobe, done));
   endtask
