@@ -116,6 +116,8 @@ xant  antp antn antenna
 * ============================================================================
 
 .options num_threads=1
+* KLU in place of Sparse 1.3, same figures, a tenth faster
+.options klu
 * Steps of at most 10 ps. Against 5 ps the upconvert figures at tt moved by
 * 0.02 dB (gain) and 0.3 dB (LO+3fbb), and the run took a third less time.
 .tran 0.5p {tstop} 0 10p
@@ -125,6 +127,10 @@ xant  antp antn antenna
 
 .control
 set filetype=binary
+* The d_cosim and bridge devices make ngspice cut trtol from 7 to 1 for the
+* whole circuit. It is set back to 7, the tolerance of every other testbench
+* here, which takes a quarter fewer steps.
+set xtrtol=7
 save v(lo) v(sense_en) v(xdut.xsense.xp) v(xdut.xsense.xn)
 save v(xdut.xsense.mp) v(xdut.xsense.mn) v(xdut.xsense.filter_p) v(xdut.xsense.filter_n)
 run
