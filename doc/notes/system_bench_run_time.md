@@ -48,13 +48,13 @@ copies of the testbench, 2026-12-23).
 | KLU | 523 s | 209,949 | -7.5773 | -52.30 | -55.36 |
 | trtol 7 | 428 s | 150,157 | -7.5766 | -52.62 | -55.41 |
 | trtol 7 and KLU | 383 s | 150,157 | -7.5766 | -52.62 | -55.41 |
-| trtol 7, 5 ps maximum step | 717 s | 258,281 | -7.6259 | -52.52 | - |
+| trtol 7, 5 ps maximum step | 717 s | 258,281 | -7.6259 | -52.52 | -55.42 |
 
 Calibration took 45 cycles and ended at code 32 in each run, and the supply
-current read 1.4464 to 1.4468 mA. The LO+3fbb that the system bench prints
-beside the gain (no row judges it there) read -51.5, -49.3 and -48.5 dBc in
-the runs with 10 ps trtol 1, 10 ps trtol 7 and 5 ps trtol 7, so it lies
-within the scatter of its 20 ns window. With trtol 7 and KLU, ss_hot
+current read 1.4464 to 1.4475 mA. The LO+3fbb that the system bench prints
+beside the gain (no row judges it there) read -51.5 dBc with trtol 1,
+-49.3 dBc with trtol 7 and -48.5 dBc with trtol 7 and 5 ps steps, so it
+moves by more than the step does and is not a figure to compare. With trtol 7 and KLU, ss_hot
 samples 1 and 2 ended at codes 27 and 33 with -34.09 and -31.12 dBc, as in
 the CI run of 07e006f (-34.1 and -31.2 dBc), in 396 and 410 s with seven
 runs at once. The recal testbench at ss_hot gave code 49, -41.28 dBc after
