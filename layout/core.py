@@ -16,25 +16,26 @@ CELLS = ["mixer", "dac", "sense"]
 # ============================================================================
 
 LAYERS = {
-    "nwell": (64, 20),
-    "diff":  (65, 20),
-    "tap":   (65, 44),
-    "nsdm":  (93, 44),
-    "psdm":  (94, 20),
-    "poly":  (66, 20),
-    "npc":   (95, 20),
-    "rpm":   (86, 20),
-    "licon": (66, 44),
-    "li":    (67, 20),
-    "mcon":  (67, 44),
-    "m1":    (68, 20),
-    "via":   (68, 44),
-    "m2":    (69, 20),
-    "via2":  (69, 44),
-    "m3":    (70, 20),
-    "via3":  (70, 44),
-    "m4":    (71, 20),
-    "capm":  (89, 44),
+    "nwell":    (64, 20),
+    "diff":     (65, 20),
+    "tap":      (65, 44),
+    "nsdm":     (93, 44),
+    "psdm":     (94, 20),
+    "poly":     (66, 20),
+    "npc":      (95, 20),
+    "rpm":      (86, 20),
+    "poly_res": (66, 13),
+    "licon":    (66, 44),
+    "li":       (67, 20),
+    "mcon":     (67, 44),
+    "m1":       (68, 20),
+    "via":      (68, 44),
+    "m2":       (69, 20),
+    "via2":     (69, 44),
+    "m3":       (70, 20),
+    "via3":     (70, 44),
+    "m4":       (71, 20),
+    "capm":     (89, 44),
 }
 
 # label and pin purposes of each metal
@@ -209,6 +210,30 @@ def mim(cell, x, y, w, l):
     cut_array(cell, "via3", capm, 0.20, 0.20, 0.20)
     top = box(cell, "m4", *capm)
     return {"capm": capm, "top": top, "bottom": bottom}
+
+# ============================================================================
+# High-resistance poly
+# ============================================================================
+
+HEAD = 2.08  # poly beyond the body at each end, holding a 2 um contact slot
+
+
+def res_high_po(cell, x, y, length, width=1.0, head=HEAD):
+    """res_high_po strip centred on x, body from y to y + length; returns its two li heads."""
+    half = width / 2
+    box(cell, "poly", x - half, y - head, x + half, y + length + head)
+    box(cell, "poly_res", x - half, y, x + half, y + length)
+    box(cell, "rpm", x - half - 0.2, y - head - 0.2, x + half + 0.2, y + length + head + 0.2)
+    box(cell, "psdm", x - half - 0.11, y - head - 0.11, x + half + 0.11, y + length + head + 0.11)
+    box(cell, "npc", x - half - 0.095, y - head - 0.095, x + half + 0.095, y + length + head + 0.095)
+
+    # contact slots end at the body, as the kit's own resistors do
+    box(cell, "licon", x - 0.095, y - 2.0, x + 0.095, y)
+    box(cell, "licon", x - 0.095, y + length, x + 0.095, y + length + 2.0)
+    low = box(cell, "li", x - half, y - head, x + half, y)
+    high = box(cell, "li", x - half, y + length, x + half, y + length + head)
+    return low, high
+
 
 # ============================================================================
 # Implants

@@ -2,9 +2,7 @@
 # dac.py      Offset-trim DAC: unit array, steering slices, gate resistors
 # ----------------------------------------------------------------------------
 
-import klayout.db as kdb
-
-from core import box, cut_array, finish, label, mos_row, nm, ptap, via_stack
+from core import box, cut_array, finish, label, mos_row, ptap, res_high_po, via_stack
 
 # ============================================================================
 # Floorplan
@@ -194,19 +192,12 @@ def steering(cell, y, bit, buses, vdd_x, vss_x):
 
 def resistor(cell, x, y):
     """res_high_po of RES_W by RES_L running up from (x, y); returns the foot and head metal3."""
-    height = RES_L + 2 * RES_HEAD
-    box(cell, "poly", x, y, x + RES_W, y + height)
-    box(cell, "rpm", x - 0.2, y - 0.2, x + RES_W + 0.2, y + height + 0.2)
-    box(cell, "psdm", x - 0.2, y - 0.2, x + RES_W + 0.2, y + height + 0.2)
-    box(cell, "npc", x - 0.095, y - 0.095, x + RES_W + 0.095, y + height + 0.095)
-    cell.shapes(cell.layout().layer(66, 13)).insert(
-        kdb.Box(nm(x), nm(y + RES_HEAD), nm(x + RES_W), nm(y + RES_HEAD + RES_L)))
+    res_high_po(cell, x + RES_W / 2, y + RES_HEAD, RES_L, RES_W, RES_HEAD)
 
     ends = []
     middle = x + RES_W / 2
     for base in (y, y + RES_HEAD + RES_L):
-        box(cell, "licon", middle - 0.095, base + 0.1, middle + 0.095, base + 2.1)
-        strip = box(cell, "li", middle - 0.175, base + 0.02, middle + 0.175, base + 2.18)
+        strip = (middle - 0.175, base + 0.02, middle + 0.175, base + 2.18)
         cut_array(cell, "mcon", strip, 0.17, 0.19, 0.06)
         ends.append(via_stack(cell, (x + 0.2, base + 0.02, x + RES_W - 0.2, base + 2.18), "m1", "m3"))
     return ends

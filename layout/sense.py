@@ -4,7 +4,7 @@
 
 import klayout.db as kdb
 
-from core import LABEL, box, finish, label, layer, mim, mos_row, nm, ptap, via_stack
+from core import HEAD, LABEL, box, finish, label, layer, mim, mos_row, nm, ptap, res_high_po, via_stack
 
 # ============================================================================
 # Floor plan
@@ -17,12 +17,9 @@ from core import LABEL, box, finish, label, layer, mim, mos_row, nm, ptap, via_s
 # coupling MIMs in cross-quad at the top. The off-state hold divider is a
 # row of narrow strips below the plate, since no poly may lie under a MIM.
 
-POLY_RES   = (66, 13)
-
 PITCH      = 2.30     # resistor strip pitch
 STRIPS     = 18
 RES_Y      = 19.5     # lower end of every resistor body
-HEAD       = 2.08     # poly beyond the body at each end
 SWITCH_Y   = 34.0     # lower edge of the switch diffusion
 SWITCH_W   = 2.0      # width of both switches of a stack
 EDGE       = 24.7
@@ -60,30 +57,6 @@ UPPER_CUT_X = -6.8    # upper divider switch, beside the last upper strip
 
 def strip_x(index):
     return (index - (STRIPS - 1) / 2) * PITCH
-
-# ============================================================================
-# High-resistance poly
-# ============================================================================
-
-
-def res_high_po(cell, x, y, length, width=1.0):
-    """res_high_po strip centred on x, body from y to y + length; returns its two li heads."""
-    half = width / 2
-    layout = cell.layout()
-    box(cell, "poly", x - half, y - HEAD, x + half, y + length + HEAD)
-    cell.shapes(layout.layer(*POLY_RES)).insert(
-        kdb.DBox(x - half, y, x + half, y + length).to_itype(layout.dbu))
-    box(cell, "rpm", x - half - 0.2, y - HEAD - 0.2, x + half + 0.2, y + length + HEAD + 0.2)
-    box(cell, "psdm", x - half - 0.11, y - HEAD - 0.11, x + half + 0.11, y + length + HEAD + 0.11)
-    box(cell, "npc", x - half - 0.095, y - HEAD - 0.095, x + half + 0.095, y + length + HEAD + 0.095)
-
-    # contact slots end at the body, as the kit's own resistors do
-    box(cell, "licon", x - 0.095, y - 2.0, x + 0.095, y)
-    box(cell, "licon", x - 0.095, y + length, x + 0.095, y + length + 2.0)
-    low = box(cell, "li", x - half, y - HEAD, x + half, y)
-    high = box(cell, "li", x - half, y + length, x + half, y + length + HEAD)
-    return low, high
-
 
 def ordered(x1, y1, x2, y2):
     return (min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
