@@ -3,6 +3,8 @@ decide: preamp and comparator decisions from a sense-like source
 * decide.sp      Preamp and comparator decisions about one LSB
 * ----------------------------------------------------------------------------
 
+.include ../circuits/preamp.spice
+
 .param tramp = 10n
 
 * ============================================================================

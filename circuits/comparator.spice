@@ -52,15 +52,4 @@ xq6   qb    q     vss   vss  sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.
 xq7   qbm   outb  vdd   vdd  sky130_fd_pr__pfet_01v8 l=0.15 w=1.68 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xq8   qb    q     qbm   vdd  sky130_fd_pr__pfet_01v8 l=0.15 w=1.68 ad=0.49 as=0.49 pd=3.94 ps=3.94
 
-* ============================================================================
-* Wire loads
-* ============================================================================
-
-cwtail tail vss 5f
-cwxa   xa   vss 3f
-cwxb   xb   vss 3f
-cwouta outa vss 5f
-cwoutb outb vss 5f
-cwq    q    vss 10f
-
 .ends comparator

@@ -60,8 +60,8 @@ search in SystemVerilog.
      - single-stage PMOS amplifier with input offset storage
      - schematic
    * - comparator
-     - StrongARM latch and SR latch
-     - schematic
+     - StrongARM latch (PMOS pair AABBBBAA with end dummies) and SR latch
+     - drawn, extracted
    * - cal_search
      - successive-approximation search, two-flop reset synchroniser,
        recalibration on request and restore of a stored code
@@ -186,8 +186,8 @@ over the differential baseband amplitude at the pair gates.
 
 The specification's rows give the following worst figures over the
 corners, from the CI run named in section 5. The source says whether a
-figure comes from transistors (mixer, dac and sense extracted) or from the
-model.
+figure comes from transistors (mixer, dac, sense and comparator extracted)
+or from the model.
 
 .. list-table::
    :header-rows: 1
@@ -295,10 +295,10 @@ on 2026-12-23, which ran alone on a clean clone.
 --------------------------
 
 The tables below give every row of every configuration at every corner,
-with the limit and the status that ``signoff run`` printed. mixer, dac and
-sense are simulated from their extracted layouts (capacitance only) in every
-configuration, and bias, preamp and comparator from their schematics with
-estimated wire loads. Figures of the model rows come from the model, and
+with the limit and the status that ``signoff run`` printed. mixer, dac,
+sense and comparator are simulated from their extracted layouts
+(capacitance only) in every configuration, and bias and preamp from their
+schematics with estimated wire loads. Figures of the model rows come from the model, and
 all others from transistors.
 
 .. include:: results.rst
@@ -758,13 +758,15 @@ the one at 100 C for these cells, and the fast corner takes 1.95 V at -40 C.
 12. Layout
 ----------
 
-mixer, dac and sense are drawn by one klayout.db script (``make layout``)
-and are clean in Magic DRC and the kit's KLayout deck, and match their
-schematics in netgen LVS. The pictures are made by
+mixer, dac, sense and comparator are drawn by one klayout.db script
+(``make layout``) over shared primitives, among them one res_high_po strip
+for every block, and are clean in Magic DRC and the kit's KLayout deck, and
+match their schematics in netgen LVS. The pictures are made by
 ``python3 scripts/layout_png.py`` from the built GDS.
 
 The drawn blocks give the following figures in their own configurations
-(``signoff run`` on ``signoff/mixer.toml``, ``dac.toml`` and ``sense.toml``
+(``signoff run`` on ``signoff/mixer.toml``, ``dac.toml``, ``sense.toml``
+and ``comparator.toml``
 in the CI run named in section 5). Extracted wiring is the capacitance that
 the extraction adds, over every net of the cell.
 
@@ -792,12 +794,19 @@ the extraction adds, over every net of the cell.
      - coupling and filter MIMs in cross-quad, the two switch stacks
        mirrored side by side, the 24-strip hold divider in a row below
        the MIMs
+   * - comparator
+     - 532
+     - 93
+     - input pair of eight 6/0.75 fingers in AABBBBAA order with a dummy
+       at each end, the two latch halves mirrored about the axis
 
 .. image:: layout_mixer.png
 
 .. image:: layout_dac.png
 
 .. image:: layout_sense.png
+
+.. image:: layout_comparator.png
 
 13. Open items
 --------------

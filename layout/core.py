@@ -9,7 +9,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 ROOT = Path(__file__).resolve().parents[1]
-CELLS = ["mixer", "dac", "sense"]
+CELLS = ["mixer", "dac", "sense", "comparator"]
 
 # ============================================================================
 # Layers
@@ -184,7 +184,7 @@ def mos_row(cell, x, y, w, nf, l=0.15, kind="n", gate="top"):
     return {"diff": diff, "straps": straps, "fingers": fingers, "bars": bars}
 
 # ============================================================================
-# Substrate tap
+# Substrate and well taps
 # ============================================================================
 
 
@@ -193,6 +193,18 @@ def ptap(cell, rect):
     x1, y1, x2, y2 = rect
     box(cell, "tap", *rect)
     box(cell, "psdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
+    cut_array(cell, "licon", rect, 0.17, 0.17, 0.12)
+    box(cell, "li", *rect)
+    cut_array(cell, "mcon", rect, 0.17, 0.19, 0.12)
+    return box(cell, "m1", *rect)
+
+
+def ntap(cell, rect):
+    """n+ tap over rect in its own nwell, contacted to a metal1 strap of the same extent."""
+    x1, y1, x2, y2 = rect
+    box(cell, "nwell", x1 - 0.18, y1 - 0.18, x2 + 0.18, y2 + 0.18)
+    box(cell, "tap", *rect)
+    box(cell, "nsdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
     cut_array(cell, "licon", rect, 0.17, 0.17, 0.12)
     box(cell, "li", *rect)
     cut_array(cell, "mcon", rect, 0.17, 0.19, 0.12)

@@ -93,17 +93,20 @@ The drawn blocks and their own configurations give the following figures.
 | dac | dac_span, at least 13.5 mV | 19.93 mV | ss_cold | 4551 um2 | clean, matched |
 | sense | sense_settling, at most 8 cycles | 2.58 | ss_hot | 3577 um2 | clean, matched |
 | sense (own) | sense_slot_settling, at most 5 cycles | 3.00 | ss_hot | | |
+| comparator (own) | comparator_decisions, at most 0 | 0 | every corner | 532 um2 | clean, matched |
 
 In the mixer's own configuration the blocks around it are schematics, so
-its gain differs from the top-level one. Four planted faults stand in the
+its gain differs from the top-level one. Five planted faults stand in the
 configurations, and each fails its item: a circuit slip in the bias
 (the replica at half width, caught by psd_peak through the model) and a
 logic slip in the search (the strobe a cycle early, caught by the logic
 bench) in `signoff/caeltone.toml`, and a circuit slip (the nb reference at
 twice its width, caught by the span bench) and a layout slip (the DAC's
-unit map with half the MSB units, caught by LVS) in `signoff/dac.toml`.
-The layouts are drawn in `doc/layout_mixer.png`, `doc/layout_dac.png` and
-`doc/layout_sense.png`.
+unit map with half the MSB units, caught by LVS) in `signoff/dac.toml`,
+and a layout slip in the comparator (one drain strip of the input pair on
+the wrong side, caught by LVS) in `signoff/comparator.toml`. The layouts
+are drawn in `doc/layout_mixer.png`, `doc/layout_dac.png`,
+`doc/layout_sense.png` and `doc/layout_comparator.png`.
 
 The search recalibrates on request (`recal`, 51 cycles from the request
 edge) and restores a stored code at reset (`load`, `code_in`). The host
@@ -137,12 +140,13 @@ calibrates and then upconverts), is run on a fresh machine with
     make setup system
 
 and the tests, which run pytest and then `signoff run` whole on each of the
-four configurations in `signoff/` (caeltone, mixer, dac and sense), with
+five configurations in `signoff/` (caeltone, mixer, dac, sense and
+comparator), with
 
     make setup check
 
 `make setup` installs the Debian and Python packages and stops if a tool that
-comes with the machine is missing. `make layout` draws mixer, dac and sense
+comes with the machine is missing. `make layout` draws mixer, dac, sense and comparator
 into `build/gds/` (never committed), and `make check` draws them first.
 `.ci/run` runs `make setup`, builds the d_cosim library from source, runs
 `make check`, prints the run time of each bench at each corner and prints
