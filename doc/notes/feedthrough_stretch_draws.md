@@ -24,3 +24,38 @@ half LSB. That margin is not mended. The preamplifier's auto-zero residual
 and the comparator's offset over the preamplifier's gain should be
 re-budgeted against mismatch at ss_hot, with more samples than the three a
 corner of the CI run.
+
+## 1. Where the chain error comes from
+
+The preamplifier and comparator alone made no wrong decision at +/-0.35 and
++/-5 mV in 8 mismatch samples at ss_hot (`signoff sim
+signoff/caeltone.toml decide --corner ss_hot --samples 8`, 2026-12-23). The
+preamplifier output at +/-0.35 mV read 5.96 to 11.0 mV against 8.5 mV
+nominal, well clear of the comparator's offset sigma near 2 mV.
+
+A scratch copy of the sense testbench read, beside the sense output at
+codes 31, 32 and 33, the 4 GHz phasor of the antenna voltage, so that the
+code where the sense output crosses zero could be compared with the code
+that nulls the antenna (both extrapolated linearly from the three codes).
+The antenna phasor lay within 4 deg of the phasor of one LSB in every
+sample, so the DAC can null the antenna to 0.2 to 0.3 LSB. The sense null
+lay from -0.42 to +1.16 LSB from the antenna null in 6 samples at ss_hot
+and from -0.65 to +0.90 LSB in 4 samples at tt, with mixer, dac and sense
+extracted. That is an offset of up to 0.54 mV at the sense output, ahead
+of the preamplifier, where its auto-zero cannot remove it. On schematics
+(other draws) it reached -3.1 to +2.6 LSB in 4 samples, and LO switches of
+4 um in place of 2 um made it larger in each of them (-1.5 to +4.6 LSB),
+so threshold mismatch of the LO switches is not its main source. The runs
+do not separate the coupling MIMs, bias resistors, filter capacitors and
+the preamplifier's input.
+
+With the comparator drawn and extracted, its devices get new draws. ss_hot
+samples 1 to 3 then ended at codes 28, 34 and 30 with -42.3, -35.5 and
+-39.4 dBc, with the feedthrough before calibration as before (`signoff sim
+signoff/caeltone.toml system --corner ss_hot --samples 3`, 2026-12-23).
+Samples 1 and 2 each moved by one code towards the null. The last
+decisions are taken on a fraction of an LSB, so the comparator's residual
+offset moves the final code by one LSB from draw to draw, and the sense
+offset of up to about one LSB adds to it. Holding the stretch row in every
+draw needs the sense offset halved, for example by chopping the sense
+inputs between two slot halves. That is not built.
