@@ -205,7 +205,7 @@ or from the model.
      - transistors, system bench
    * - Conversion gain, system bench
      - >= -12 dB
-     - -8.86 dB (-4.41 dB at ff_cold)
+     - -8.87 dB (-4.40 dB at ff_cold)
      - ss_hot
      - transistors, system bench
    * - Conversion gain, tone at mid-code
@@ -215,8 +215,8 @@ or from the model.
      - transistors, upconvert bench
    * - LO feedthrough after calibration, 16 runs
      - <= -25 dBc
-     - -31.2 dBc
-     - ss_hot sample 2
+     - -35.4 dBc
+     - ss_cold sample 2
      - transistors, system bench
    * - LO feedthrough before calibration (printed)
      - none
@@ -250,7 +250,7 @@ or from the model.
      - model and transistors
    * - Preamplifier phase margin while auto-zeroing
      - >= 60 deg
-     - 107.1 deg
+     - 107.2 deg
      - ss_hot
      - transistors, preamp_loop bench
    * - Logic bench failures, cases
@@ -270,8 +270,8 @@ or from the model.
      - OpenROAD, OpenSTA
    * - Feedthrough after a recalibration, 12 mV offset (own row)
      - <= -35 dBc
-     - -41.3 dBc
-     - ss_hot
+     - -45.6 dBc
+     - ss_cold
      - transistors, recal bench
    * - Recalibration time from the request edge (own row)
      - <= 52 cycles
@@ -285,11 +285,11 @@ or from the model.
      - transistors, startup bench
 
 The stretch rows are feedthrough after calibration at most -35 dBc, which
-14 of 16 runs meet and ss_hot samples 1 and 2 miss (-34.1 and -31.2 dBc,
-section 6), and conversion gain at least -8 dB, which tt meets (-7.58 dB)
-and ss_hot misses (-8.86 dB in the system bench, -8.95 dB in the upconvert
-bench). Every figure in this section is from the CI run of commit 07e006f
-on 2026-12-23, which ran alone on a clean clone.
+all 12 mismatch samples meet (-35.4 dBc at worst, section 6), and
+conversion gain at least -8 dB, which tt meets (-7.58 dB) and ss_hot
+misses (-8.87 dB in the system bench, -8.95 dB in the upconvert bench).
+Every figure in this section is from the CI run of commit d1fbb8e on
+2026-12-23, which ran alone on a clean clone.
 
 5. Results at every corner
 --------------------------
@@ -337,21 +337,21 @@ The search decides the following at each corner in the CI run named in
 section 5. Calibration takes 45 cycles from reset release in every run,
 nominal and mismatch samples alike, against at most 48. With nominal
 devices the pair has no offset, so the search ends at mid-code and the
-feedthrough is the circuit's own (-50.7 dBc at ss_hot to -54.8 dBc at
+feedthrough is the circuit's own (-50.6 dBc at ss_hot to -55.8 dBc at
 ff_cold). The mismatch samples (three a corner, fixed seeds) start from
--27.2 to -37.3 dBc before calibration and end at -31.2 dBc or lower
-after it, against at most -25 dBc (row lo_feedthrough). Five samples end
-between -31.2 and -36.1 dBc, one to two and a half LSB from the best code
-(ss_hot sample 2 ends at code 33, where code 35 or 36 nulls the offset),
-so the -35 dBc stretch row is missed twice at ss_hot. The previous CI run
-read -41.7 dBc at worst. The pair and DAC draws of the samples are the
-same in both runs (the feedthrough before calibration repeats), but the
-sense cell gained 25 devices, so the draws of the sense switches, the
-preamplifier and the comparator changed. A scratch run that gave the
-preamplifier and comparator their earlier draws ended at -46.3 and
--42.1 dBc in the same two samples, so the chain error exceeds its one-LSB
-budget for some draws of those blocks at ss_hot (open item
-feedthrough-stretch).
+-27.2 to -37.3 dBc before calibration and end at -35.4 dBc or lower
+after it, against at most -25 dBc (row lo_feedthrough) and -35 dBc
+(stretch). The margin to the stretch row is small and depends on the
+draws. The CI run of 07e006f, with the same pair and DAC draws but the
+comparator from its schematic, ended ss_hot samples 1 and 2 one code
+further from the null (-34.1 and -31.2 dBc). The last decisions are taken
+on a fraction of an LSB, so the comparator's residual offset moves the
+final code by one LSB from draw to draw. A scratch sense testbench that
+compares the code where the sense output crosses zero with the code that
+nulls the antenna found the sense path itself up to 1.2 LSB off (0.54 mV
+at the sense output, ahead of the preamplifier's auto-zero) in 10 samples
+at ss_hot and tt. Both are recorded in the note on the feedthrough stretch
+draws.
 
 The chain bench steps the code one and sixteen LSB either side of balance
 and reads the comparator. It decides right at every corner, with the sense
@@ -398,7 +398,7 @@ the next release starts a power-up search or a restore.
 The recal bench restores mid-code (32) through load against a 12 mV offset
 in series with bbp, measures the feedthrough with the code held, requests a
 recalibration and measures again, with nominal devices (CI run of commit
-07e006f). The feedthrough is relative to the 4.5 GHz sideband.
+d1fbb8e). The feedthrough is relative to the 4.5 GHz sideband.
 
 .. list-table::
    :header-rows: 1
@@ -416,27 +416,27 @@ recalibration and measures again, with nominal devices (CI run of commit
      - -12.8
    * - Code after recalibration
      - 50
+     - 51
      - 50
-     - 49
      - 50
    * - Feedthrough after recalibration (dBc)
-     - -48.5
-     - -43.4
-     - -41.3
-     - -51.0
+     - -48.4
+     - -45.6
+     - -47.4
+     - -50.6
    * - Cycles from the request edge to done
      - 51
      - 51
      - 51
      - 51
 
-At ss_hot the search ends on code 49, while code 50 gives lower
-feedthrough there (-48.0 dBc held at 125 C in the drift run below), so the chain's
-last decision errs by about half an LSB at that corner. The
-recal_feedthrough row holds with 6.3 dB of margin.
+The recal_feedthrough row holds with 10.6 dB of margin (ss_cold, where
+the search ends one code above the others). In the CI run of 07e006f,
+with the comparator from its schematic, ss_hot ended on code 49 at
+-41.3 dBc.
 
-The drift run (``make drift``, 2026-12-23, recorded in ``doc/drift.md``)
-calibrates at 27 C with each corner's process and supply against the same
+The drift run (``make drift``, 2026-12-23, recorded in ``doc/drift.md``,
+made before the comparator was drawn) calibrates at 27 C with each corner's process and supply against the same
 12 mV offset, then restores that code at the corner's own temperature,
 holds it and recalibrates. The power-up search finds code 50 at 27 C at
 every corner. Held at the corner's temperature, code 50 leaves -48.4 dBc
@@ -503,7 +503,7 @@ in section 5).
    * - Preamplifier output common mode, 5 mV
      - 68.4
      - 61.8
-     - 86.5
+     - 86.4
      - 55.1
    * - Sense path wake from sense_en rising, supply up (against 100 ns)
      - 67.2
@@ -526,7 +526,7 @@ sense path draws only the 5 uA of the divider that holds vref while off.
 
 The devices see the following peak voltages after calibration, with the
 tone running and the sense path off (system bench, 1020 to 1040 ns, CI run
-of commit 07e006f). The 1.8 V devices are specified for supplies up to
+of commit d1fbb8e). The 1.8 V devices are specified for supplies up to
 1.98 V, which is the figure they are held against.
 
 .. list-table::
@@ -812,9 +812,8 @@ the extraction adds, over every net of the cell.
 --------------
 
 Every binding row of the specification is met at every corner in the CI
-run of commit 07e006f. The following stand open, and ``signoff/pending``
-holds the CI time, the gain window, the PSD margin and the feedthrough
-stretch figure.
+run of commit d1fbb8e. The following stand open, and ``signoff/pending``
+holds the CI time, the gain window and the PSD margin.
 
 .. list-table::
    :header-rows: 1
@@ -823,10 +822,11 @@ stretch figure.
    * - Item
      - State
    * - CI time
-     - The whole check took 3516 s on 8 cores in the CI run of commit
-       07e006f, which ran alone on a clean clone, against an aim of 30
-       minutes. The 16 system runs take 650 to 900 s each and the four
-       recal runs 810 to 900 s, in three waves.
+     - The whole check took 2320 s on 8 cores in the CI run of commit
+       d1fbb8e, which ran alone on a clean clone, against an aim of 30
+       minutes (3516 s in the CI run of 07e006f). With KLU and the
+       default truncation tolerance the 16 system runs take 375 to 476 s
+       each and the four recal runs 450 to 482 s.
    * - Gain window
      - Conversion gain spans -8.95 dB (ss_hot) to -4.45 dB (ff_cold) over
        the corners and -9.17 to -4.16 dB over the crossings, against a
@@ -836,16 +836,20 @@ stretch figure.
        term. Eight attempts are recorded in the note on the gain window
        budget, and the bias is unchanged.
    * - Stretch gain
-     - Conversion gain at ss_hot is -8.86 dB in the system bench against
+     - Conversion gain at ss_hot is -8.87 dB in the system bench against
        the -8 dB stretch row, which gates nothing.
    * - PSD margin
      - The PSD row holds with 0.9 dB at ff_cold (0.8 dB at the crossing of
        ff, 1.98 V, -40 C with passives high), short of the 2 dB aimed for.
    * - Feedthrough stretch
-     - ss_hot samples 1 and 2 end at -34.1 and -31.2 dBc after
-       calibration, against the -35 dBc stretch row (section 6). The
-       binding row holds with 6 dB of margin. The chain error exceeds one
-       LSB for some preamplifier and comparator draws at ss_hot.
+     - Met in every sample of the CI run (-35.4 dBc at worst), with a
+       margin that depends on the draws. The sense path puts up to about
+       one LSB between its null and the antenna's (section 6). Chopping the
+       sense inputs is not built.
+   * - Blocks from schematics
+     - bias and preamp are simulated from their schematics with estimated
+       wire loads. They are not drawn yet, and no macro or LEF joins the
+       drawn blocks.
    * - Drain voltage
      - The pair's peak drain-source voltage is 1.90 V at tt and 2.13 V at
        ff_cold, above 1.98 V at ff_cold. No row judges it.

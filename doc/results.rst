@@ -1,7 +1,7 @@
 .. Written by scripts/results_table.py from the values and tables of
-.. the CI run of commit 07e006f on 2026-12-23. Regenerate it, never edit it.
+.. the CI run of commit d1fbb8e on 2026-12-23. Regenerate it, never edit it.
 
-Configuration ``caeltone`` (the CI run of commit 07e006f on 2026-12-23). A dash marks a corner where the row is not run,
+Configuration ``caeltone`` (the CI run of commit d1fbb8e on 2026-12-23). A dash marks a corner where the row is not run,
 and a figure over several runs is the worst of the mismatch samples.
 
 .. list-table::
@@ -28,9 +28,9 @@ and a figure over several runs is the worst of the mismatch samples.
      - >= -12
      - dB
      - -7.577
-     - -7.046
-     - -8.862
-     - -4.409
+     - -7.07
+     - -8.874
+     - -4.396
      - met on the schematic
    * - Conversion gain to the 4.5 GHz sideband (``conversion_gain``)
      - >= -12
@@ -43,10 +43,10 @@ and a figure over several runs is the worst of the mismatch samples.
    * - LO feedthrough after calibration, re 4.5 GHz sideband (``lo_feedthrough``)
      - <= -25
      - dBc
-     - -36.09 (3 runs)
-     - -35.23 (3 runs)
-     - -31.15 (3 runs)
-     - -40.62 (3 runs)
+     - -39.61 (3 runs)
+     - -35.44 (3 runs)
+     - -35.55 (3 runs)
+     - -40.54 (3 runs)
      - met on the schematic
    * - Calibration time from reset release (``calibration_cycles``)
      - <= 48
@@ -67,7 +67,7 @@ and a figure over several runs is the worst of the mismatch samples.
    * - Supply current after calibration, LO source excluded (``supply_current``)
      - <= 3
      - mA
-     - 1.447
+     - 1.446
      - -
      - -
      - -
@@ -91,10 +91,10 @@ and a figure over several runs is the worst of the mismatch samples.
    * - Preamplifier phase margin while auto-zeroing (``preamp_stability``)
      - >= 60
      - deg
-     - 125.3
+     - 124.5
      - 109.7
-     - 107.1
-     - 114.2
+     - 107.2
+     - 113.7
      - met on the schematic
    * - Self-checking bench of the search around the model (``logic_bench``)
      - <= 0
@@ -163,19 +163,19 @@ and a figure over several runs is the worst of the mismatch samples.
    * - LO feedthrough before calibration (printed beside the row lo_feedthrough) (``lo_feedthrough_precal``)
      - printed (stretch)
      - dBc
-     - -27.99 (3 runs)
-     - -28.01 (3 runs)
-     - -28.17 (3 runs)
-     - -27.19 (3 runs)
+     - -27.92 (3 runs)
+     - -27.97 (3 runs)
+     - -28.13 (3 runs)
+     - -27.18 (3 runs)
      - measured on the schematic (stretch)
    * - LO feedthrough after calibration (stretch) (``lo_feedthrough_stretch``)
      - <= -35 (stretch)
      - dBc
-     - -36.09 (3 runs)
-     - -35.23 (3 runs)
-     - -31.15 (3 runs)
-     - -40.62 (3 runs)
-     - missed on the schematic (stretch)
+     - -39.61 (3 runs)
+     - -35.44 (3 runs)
+     - -35.55 (3 runs)
+     - -40.54 (3 runs)
+     - met on the schematic (stretch)
    * - Conversion gain (stretch) (``conversion_gain_stretch``)
      - >= -8 (stretch)
      - dB
@@ -219,9 +219,9 @@ and a figure over several runs is the worst of the mismatch samples.
    * - Preamp output common mode within 5 mV, from the supply ramp's end (``preamp_start_up``)
      - <= 100
      - ns
-     - 68.41
-     - 61.85
-     - 86.53
+     - 68.38
+     - 61.81
+     - 86.39
      - 55.1
      - met on the schematic
    * - nb within 1 mV of its final value, from the supply ramp's end (``start_up_nb``)
@@ -291,10 +291,10 @@ and a figure over several runs is the worst of the mismatch samples.
    * - Feedthrough after a recalibration, 12 mV input offset, restored mid-code before it (``recal_feedthrough``)
      - <= -35
      - dBc
-     - -48.5
-     - -43.36
-     - -41.34
-     - -51.01
+     - -48.42
+     - -45.63
+     - -47.37
+     - -50.62
      - met on the schematic
    * - Recalibration time from the request edge to done (``recal_cycles``)
      - <= 52
@@ -305,7 +305,7 @@ and a figure over several runs is the worst of the mismatch samples.
      - 51
      - met on the schematic
 
-Configuration ``mixer`` (the CI run of commit 07e006f on 2026-12-23). A dash marks a corner where the row is not run,
+Configuration ``mixer`` (the CI run of commit d1fbb8e on 2026-12-23). A dash marks a corner where the row is not run,
 and a figure over several runs is the worst of the mismatch samples.
 
 .. list-table::
@@ -329,7 +329,7 @@ and a figure over several runs is the worst of the mismatch samples.
      - -4.913
      - met
 
-Configuration ``dac`` (the CI run of commit 07e006f on 2026-12-23). A dash marks a corner where the row is not run,
+Configuration ``dac`` (the CI run of commit d1fbb8e on 2026-12-23). A dash marks a corner where the row is not run,
 and a figure over several runs is the worst of the mismatch samples.
 
 .. list-table::
@@ -353,7 +353,7 @@ and a figure over several runs is the worst of the mismatch samples.
      - 20.39
      - met
 
-Configuration ``sense`` (the CI run of commit 07e006f on 2026-12-23). A dash marks a corner where the row is not run,
+Configuration ``sense`` (the CI run of commit d1fbb8e on 2026-12-23). A dash marks a corner where the row is not run,
 and a figure over several runs is the worst of the mismatch samples.
 
 .. list-table::
@@ -385,7 +385,31 @@ and a figure over several runs is the worst of the mismatch samples.
      - 1.582
      - met
 
-Figures printed by the ``model`` bench of ``caeltone`` (the CI run of commit 07e006f on 2026-12-23).
+Configuration ``comparator`` (the CI run of commit d1fbb8e on 2026-12-23). A dash marks a corner where the row is not run,
+and a figure over several runs is the worst of the mismatch samples.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 8 10 10 10 10 18
+
+   * - Row
+     - Limit
+     - Unit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - Status
+   * - Wrong decisions of preamp and comparator at +/-0.35 and +/-5 mV, comparator extracted (``comparator_decisions``)
+     - <= 0
+     - decisions
+     - 0
+     - 0
+     - 0
+     - 0
+     - met
+
+Figures printed by the ``model`` bench of ``caeltone`` (the CI run of commit d1fbb8e on 2026-12-23).
 
 .. list-table::
    :header-rows: 1

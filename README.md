@@ -35,18 +35,18 @@ driver must centre its outputs on vcm, which the replica bias sets.
 | dac | bbp bbn gp gn d5..d0 nb vdd vss | res_high_po gate resistors, binary current units, 32-unit reference on gn |
 | sense | outp outn lo en sp sn vdd vss | AC coupling, LO-driven switches, enable switches, res_high_po and MIM filter |
 | preamp | sp sn az en op on nb vdd vss | single-stage PMOS amplifier with input offset storage |
-| comparator | op on strobe q vdd vss | StrongARM latch and SR latch |
+| comparator | op on strobe q vdd vss | StrongARM latch and SR latch, drawn |
 | caeltone | vdd vss lo bbp bbn outp outn iref vcm d5..d0 sense_en az strobe cmp | top level, instances only |
 | cal_search | clk rst_n cmp recal load code_in[5:0] d[5:0] sense_en az strobe done | SystemVerilog search with recalibration on request and restore at reset, run in ngspice through d_cosim and Verilator |
 
 ## 2. Results
 
 Every figure below comes from one `.ci/run` on a clean clone of commit
-07e006f on 2026-12-23 (empty HOME, CI=true, run alone on the machine),
+d1fbb8e on 2026-12-23 (empty HOME, CI=true, run alone on the machine),
 which ran `signoff run` whole on each configuration in `signoff/`. mixer,
-dac and sense are simulated from their extracted layouts (capacitance
-only) in every configuration, and the other blocks from their schematics
-with estimated wire loads. The datasheet (`doc/datasheet.rst`) gives every
+dac, sense and comparator are simulated from their extracted layouts
+(capacitance only) in every configuration, and bias and preamp from their
+schematics with estimated wire loads. The datasheet (`doc/datasheet.rst`) gives every
 row at every corner, and CI prints the whole tables
 (`build/signoff/NAME/spec/table.md`) and `signoff/pending`.
 
@@ -56,34 +56,38 @@ figures.
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
 | main_typical (system gain, tt) | at least -12 dB | -7.58 dB | tt |
-| main (system gain) | at least -12 dB | -8.86 dB (-4.41 dB at ff_cold) | ss_hot |
+| main (system gain) | at least -12 dB | -8.87 dB (-4.40 dB at ff_cold) | ss_hot |
 | conversion_gain (upconvert) | at least -12 dB | -8.95 dB (-4.45 dB at ff_cold) | ss_hot |
-| lo_feedthrough, 16 runs | at most -25 dBc | -31.2 dBc | ss_hot sample 2 |
+| lo_feedthrough, 16 runs | at most -25 dBc | -35.4 dBc | ss_cold sample 2 |
 | lo_feedthrough_precal (printed) | | -27.2 dBc | ff_cold sample 2 |
 | calibration_cycles | at most 48 | 45 | every run |
 | supply_current | at most 3 mA | 1.45 mA | tt |
 | lo_plus_3fbb | at most -30 dBc | -43.0 dBc | ff_cold |
 | psd_peak (model) | at most -41 dBm/MHz | -42.09 dBm/MHz | ff_cold |
 | model_agreement | at most 1 dB | 0.05 dB | ss_cold |
-| preamp_stability | at least 60 deg | 107.1 deg | ss_hot |
+| preamp_stability | at least 60 deg | 107.2 deg | ss_hot |
 | logic_bench, logic_cases, reset_unknowns | 0, at least 64, 0 | 0, 163, 0 | one corner |
 | route_violations, setup and hold slack slow and fast | 0, at least 0 ns | 0; 12.26, 0.226, 15.05, 0.101 ns | flow corners |
-| recal_feedthrough (own) | at most -35 dBc | -41.3 dBc | ss_hot |
+| recal_feedthrough (own) | at most -35 dBc | -45.6 dBc | ss_cold |
 | recal_cycles (own) | at most 52 | 51 | every corner |
 | start_up_wake (own) | at most 100 ns | 90.8 ns | ss_cold |
 | chain_decisions, preamp_decisions (own) | 0 wrong | 0 | every corner |
 | sense_per_lsb (own) | at least 0.3 mV | 0.49 mV | ss_hot |
-| preamp_start_up (own) | at most 100 ns | 86.5 ns | ss_hot |
+| preamp_start_up (own) | at most 100 ns | 86.4 ns | ss_hot |
 | start_up_nb, _vcm, _vref, _gates, _sense (own) | at most 80 ns | 27.5, 46.8, 71.3, 45.0, 67.0 ns | ss_cold, ss_cold, ss_hot, ss_hot, ss_hot |
 | bias_nb_stability, bias_vcm_stability (own) | at least 60 deg | 67.6, 72.7 deg | ff_cold |
 | gate_dc_ratio (own) | at least 0.95 | 1.00 | tt |
 
-The stretch rows are missed at ss_hot: conversion gain -8.95 dB against
--8 dB, and feedthrough after calibration -34.1 and -31.2 dBc in samples 1
-and 2 against -35 dBc (the previous CI run read -41.7 dBc at worst; open
-item feedthrough-stretch). The model's LO+3fbb now lies within 1 dB of
-the transistors' at the four corners (-43.6 against -43.0 dBc at
-ff_cold).
+The stretch row on conversion gain is missed at ss_hot (-8.95 dB against
+-8 dB). Feedthrough after calibration meets its stretch row of -35 dBc in
+all 12 mismatch samples, by 0.4 dB at worst (-35.4 dBc, ss_cold sample 2).
+The CI run of 07e006f missed it in ss_hot samples 1 and 2 (-34.1 and
+-31.2 dBc), with the same pair and DAC draws but the comparator from its
+schematic. The note on the feedthrough stretch draws shows that the
+comparator's draws move the final code by one LSB and that the sense path
+itself puts up to about one LSB between its null and the antenna's. The
+model's LO+3fbb lies within 1 dB of the transistors' at the four corners
+(-43.6 against -43.0 dBc at ff_cold).
 
 The drawn blocks and their own configurations give the following figures.
 
@@ -113,16 +117,21 @@ edge) and restores a stored code at reset (`load`, `code_in`). The host
 must hold the baseband idle at vcm while done is low. While the sense path
 is off, a 5 uA divider holds its switch-side reference near 0.5 V, so the
 sense switches see at most 1.47 V (ff_cold). The pair's peak drain-source
-voltage is 1.90 V at tt and 2.13 V at ff_cold (vds_pair_peak_v). The gain
+voltage is 1.90 V at tt and 2.13 V at ff_cold (vds_pair_peak_v). After a
+recalibration the search ends on code 50 (51 at ss_cold) against the
+12 mV offset. The gain
 window of -8 to -5.3 dB is not met, and the note on the gain window
 budget gives the budget and eight attempts. The crossings are recorded in
 `doc/crossings.md` (`make crossings`, 2026-12-23), where every row held,
 conversion gain reading -9.17 dB at its worst (tt at 125 C), the PSD
 -41.78 dBm/MHz (ff, 1.98 V, -40 C, passives high) and the sense output per
-LSB 0.37 mV (ss, 1.62 V, -40 C, passives low). The whole check took 3516 s
-on 8 cores, against the 30-minute aim (open item ci-time), and CI prints
-the run time of each bench at each corner. All four configurations ended
-SIGNOFF PASS.
+LSB 0.37 mV (ss, 1.62 V, -40 C, passives low). The whole check took 2320 s
+on 8 cores, against the 30-minute aim (open item ci-time; 3516 s in the
+CI run of 07e006f). The system and recal benches now use KLU and keep
+the default truncation tolerance, which ngspice cuts from 7 to 1 when
+XSPICE devices are present, so a system run takes 375 to 476 s in place of 650 to
+900 s (note on the system bench run time). CI prints the run time of each
+bench at each corner. All five configurations ended SIGNOFF PASS.
 
 ## 3. Running it
 

@@ -60,3 +60,7 @@ the CI run of 07e006f (-34.1 and -31.2 dBc), in 396 and 410 s with seven
 runs at once. The recal testbench at ss_hot gave code 49, -41.28 dBc after
 recalibration and -13.75 dBc held, 51 cycles, as in that CI run, in 516 s
 against 810 to 900 s there.
+
+In the CI run of d1fbb8e, which ran alone on a clean clone, the system runs
+took 375 to 476 s and the recal runs 450 to 482 s, and the whole check
+2320 s against 3516 s in the CI run of 07e006f. Every row held.
