@@ -188,27 +188,26 @@ def mos_row(cell, x, y, w, nf, l=0.15, kind="n", gate="top"):
 # ============================================================================
 
 
-def ptap(cell, rect):
-    """p+ tap over rect, contacted to a metal1 strap of the same extent."""
+def tap(cell, rect, implant):
+    """Tap over rect with its implant, contacted to a metal1 strap of the same extent."""
     x1, y1, x2, y2 = rect
     box(cell, "tap", *rect)
-    box(cell, "psdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
+    box(cell, implant, x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
     cut_array(cell, "licon", rect, 0.17, 0.17, 0.12)
     box(cell, "li", *rect)
     cut_array(cell, "mcon", rect, 0.17, 0.19, 0.12)
     return box(cell, "m1", *rect)
+
+
+def ptap(cell, rect):
+    return tap(cell, rect, "psdm")
 
 
 def ntap(cell, rect):
-    """n+ tap over rect in its own nwell, contacted to a metal1 strap of the same extent."""
+    """n+ tap in its own nwell."""
     x1, y1, x2, y2 = rect
     box(cell, "nwell", x1 - 0.18, y1 - 0.18, x2 + 0.18, y2 + 0.18)
-    box(cell, "tap", *rect)
-    box(cell, "nsdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
-    cut_array(cell, "licon", rect, 0.17, 0.17, 0.12)
-    box(cell, "li", *rect)
-    cut_array(cell, "mcon", rect, 0.17, 0.19, 0.12)
-    return box(cell, "m1", *rect)
+    return tap(cell, rect, "nsdm")
 
 # ============================================================================
 # MIM capacitor
