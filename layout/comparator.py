@@ -2,7 +2,7 @@
 # comparator.py      StrongARM comparator with SR output latch
 # ----------------------------------------------------------------------------
 
-from core import BAR, BAR_GAP, box, finish, label, mos_row, ntap, ptap
+from core import BAR, BAR_GAP, SD, box, finish, gate_bar, label, mos_row, ntap, ptap
 
 # ============================================================================
 # Floor plan
@@ -95,7 +95,7 @@ def extend(cell, strap, y):
 
 def device(cell, side, centre, top, w, l=0.15, nf=1, kind="n", gate="top"):
     """mos_row centred on side * centre with its top at top, straps listed inner first."""
-    width = (nf + 1) * 0.29 + nf * l
+    width = (nf + 1) * SD + nf * l
     row = mos_row(cell, side * centre - width / 2, top - w, w, nf, l=l, kind=kind, gate=gate)
     if side < 0:
         row["straps"] = row["straps"][::-1]
@@ -112,29 +112,13 @@ def link(cell, upper, lower):
 # ============================================================================
 
 
-def gate_bar(cell, fingers, y):
-    """Contacted poly bar over the given fingers, as mos_row draws its own."""
-    x1, x2 = fingers[0] - 0.165, fingers[-1] + 0.165
-    box(cell, "poly", x1, y, x2, y + BAR)
-    box(cell, "npc", x1 - 0.02, y - 0.02, x2 + 0.02, y + BAR + 0.02)
-    box(cell, "li", x1, y, x2, y + BAR)
-    for centre in fingers:
-        box(cell, "licon", centre - 0.085, y + 0.08, centre + 0.085, y + 0.25)
-    count = max(1, int((fingers[-1] - fingers[0]) / 0.36 + 1e-6) + 1)
-    step = (fingers[-1] - fingers[0]) / (count - 1) if count > 1 else 0.0
-    for index in range(count):
-        centre = fingers[0] + index * step
-        box(cell, "mcon", centre - 0.085, y + 0.08, centre + 0.085, y + 0.25)
-    return box(cell, "m1", fingers[0] - 0.145, y + 0.02, fingers[-1] + 0.145, y + BAR - 0.02)
-
-
 def input_pair(cell):
     """xm1 (A) and xm2 (B) as pairs of fingers in ABBA order on one island.
 
     Every drain strip lies between two fingers of its own device, and the tail
     takes the five strips between, so xa and xb each have two inner strips.
     """
-    width = (len(PAIR) + 1) * 0.29 + len(PAIR) * PAIR_L
+    width = (len(PAIR) + 1) * SD + len(PAIR) * PAIR_L
     row = mos_row(cell, -width / 2, 0.0, PAIR_W, len(PAIR), l=PAIR_L, kind="p", gate=None)
 
     # op bars over the outer pairs, on over the inner four

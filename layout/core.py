@@ -166,22 +166,25 @@ def mos_row(cell, x, y, w, nf, l=0.15, kind="n", gate="top"):
     bars = {}
     for side in sides:
         y1 = y + w + BAR_GAP if side == "top" else y - BAR_GAP - BAR
-        y2 = y1 + BAR
-        x1 = fingers[0] - 0.165
-        x2 = fingers[-1] + 0.165
-        box(cell, "poly", x1, y1, x2, y2)
-        box(cell, "npc", x1 - 0.02, y1 - 0.02, x2 + 0.02, y2 + 0.02)
-        for centre in fingers:
-            box(cell, "licon", centre - 0.085, y1 + 0.08, centre + 0.085, y1 + 0.25)
-        box(cell, "li", x1 + 0.0, y1 + 0.0, x2 - 0.0, y2)
-        count = max(1, int((fingers[-1] - fingers[0]) / 0.36 + 1e-6) + 1)
-        step = (fingers[-1] - fingers[0]) / (count - 1) if count > 1 else 0.0
-        for index in range(count):
-            centre = fingers[0] + index * step
-            box(cell, "mcon", centre - 0.085, y1 + 0.08, centre + 0.085, y1 + 0.25)
-        bars[side] = box(cell, "m1", fingers[0] - 0.145, y1 + 0.02, fingers[-1] + 0.145, y2 - 0.02)
+        bars[side] = gate_bar(cell, fingers, y1)
 
     return {"diff": diff, "straps": straps, "fingers": fingers, "bars": bars}
+
+
+def gate_bar(cell, fingers, y):
+    """Contacted poly bar from y over the given finger centres; returns its metal1."""
+    x1, x2 = fingers[0] - 0.165, fingers[-1] + 0.165
+    box(cell, "poly", x1, y, x2, y + BAR)
+    box(cell, "npc", x1 - 0.02, y - 0.02, x2 + 0.02, y + BAR + 0.02)
+    for centre in fingers:
+        box(cell, "licon", centre - 0.085, y + 0.08, centre + 0.085, y + 0.25)
+    box(cell, "li", x1, y, x2, y + BAR)
+    count = max(1, int((fingers[-1] - fingers[0]) / 0.36 + 1e-6) + 1)
+    step = (fingers[-1] - fingers[0]) / (count - 1) if count > 1 else 0.0
+    for index in range(count):
+        centre = fingers[0] + index * step
+        box(cell, "mcon", centre - 0.085, y + 0.08, centre + 0.085, y + 0.25)
+    return box(cell, "m1", fingers[0] - 0.145, y + 0.02, fingers[-1] + 0.145, y + BAR - 0.02)
 
 # ============================================================================
 # Substrate and well taps
