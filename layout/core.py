@@ -274,21 +274,34 @@ def finish(cell):
 
 
 def build(name):
+    """Write build/gds/NAME.gds, and a GDS of its own for each NAME_core subcell.
+
+    A block whose loops a testbench breaks draws them in NAME_core, with the
+    break ports as pins, and NAME joins them.
+    """
     layout = kdb.Layout()
     layout.dbu = 0.001
     module = importlib.import_module(name)
-    cell = module.draw(layout)
-    out = ROOT / "build" / "gds" / f"{name}.gds"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(out))
-    return out
+    top = module.draw(layout)
+    folder = ROOT / "build" / "gds"
+    folder.mkdir(parents=True, exist_ok=True)
+    written = []
+    for cell in [top] + [layout.cell(index) for index in top.called_cells()]:
+        if cell is top or cell.name == f"{name}_core":
+            options = kdb.SaveLayoutOptions()
+            options.select_cell(cell.cell_index())
+            out = folder / f"{cell.name}.gds"
+            layout.write(str(out), options)
+            written.append(out)
+    return written
 
 
 def main(argv):
     here = Path(__file__).resolve().parent
     sys.path.insert(0, str(here))
     for name in argv or [cell for cell in CELLS if (here / f"{cell}.py").exists()]:
-        print(build(name))
+        for out in build(name):
+            print(out)
 
 
 if __name__ == "__main__":
