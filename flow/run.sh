@@ -53,6 +53,24 @@ if ! (cd "$WORK_HOME" && make -f "$FLOW_HOME/Makefile" \
 fi
 
 # ============================================================================
+# Abstract
+# ============================================================================
+
+# The routed GDS and the LEF abstract go to build/search, beside the analog
+# macro in build/gds and build/lef, for the integrator who joins the two.
+if ! (cd "$WORK_HOME" && make -f "$FLOW_HOME/Makefile" \
+        DESIGN_CONFIG="$CAELTONE_ROOT/flow/config.mk" generate_abstract) > "$SIGNOFF_DIR/abstract.log" 2>&1; then
+  tail -n 30 "$SIGNOFF_DIR/abstract.log" >&2
+  fail "the abstract stopped, see $SIGNOFF_DIR/abstract.log"
+fi
+for view in 6_final.gds cal_search.lef; do
+  [[ -s $RESULTS/$view ]] || fail "the flow left no $view"
+done
+mkdir -p "$CAELTONE_ROOT/build/search"
+cp "$RESULTS/6_final.gds" "$CAELTONE_ROOT/build/search/cal_search.gds"
+cp "$RESULTS/cal_search.lef" "$CAELTONE_ROOT/build/search/cal_search.lef"
+
+# ============================================================================
 # Routing violations
 # ============================================================================
 
