@@ -90,14 +90,6 @@ xmdon  grep  vdd   nd  vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as
 * vcm decoupling, 0.8 pF, the dominant pole of the replica loop
 xcvcm  vcm   vss   sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
-* wire loads
-cwvcm  vcm   vss 20f
-cwnb   nb    vss 20f
-cwiref iref  vss 10f
-cwvbp  vbp   vss 10f
-cwrd   rd    vss 10f
-cwgrep grep  vss 5f
-
 .ends bias_core
 
 * ============================================================================

@@ -9,7 +9,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 ROOT = Path(__file__).resolve().parents[1]
-CELLS = ["mixer", "dac", "sense", "comparator"]
+CELLS = ["mixer", "dac", "sense", "comparator", "bias"]
 
 # ============================================================================
 # Layers
@@ -36,6 +36,9 @@ LAYERS = {
     "via3":     (70, 44),
     "m4":       (71, 20),
     "capm":     (89, 44),
+    "hvi":      (75, 20),
+    "lvtn":     (125, 44),
+    "lvid":     (81, 60),
 }
 
 # label and pin purposes of each metal
