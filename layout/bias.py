@@ -11,11 +11,11 @@ from dac import PITCH_X, unit
 # Floor plan
 # ============================================================================
 
-# Rows run left to right and are stacked from the gate resistors at the foot
-# to the pfets at the head. Each row has its tap at the foot, source and
-# drain lanes on metal2 under the diffusion and gate lanes above it. The
-# lanes end on metal3 buses in a channel at the right, and the MIMs sit to
-# the right of the channel, joined to the buses on metal4.
+# Rows are stacked from the gate-resistor copies at the foot to the pfets at
+# the head. Each row has its tap at the foot, source and drain lanes on
+# metal2 under the diffusion and gate lanes over it. Every lane ends on a
+# metal3 bus in the channel at the right, and the MIMs beyond the channel
+# reach the buses on metal4, so no metal3 runs under a plate.
 
 BUSES    = ["vss", "vdd", "nb", "fgate", "iref", "rgate", "grep", "vcm", "vbp", "sx", "rd"]
 BUS_X    = 46.0
@@ -27,12 +27,13 @@ TAP_H    = 0.5
 PITCH    = 0.6      # lane pitch
 ROW_GAP  = 0.6
 
-RES_PITCH = 2.4     # the spacing of the dac's gp and gn resistors
+RES_PITCH = 2.4     # gp to gn resistor in the dac
 RES_L     = 11.0
-RES_HEAD  = 2.30
+RES_HEAD  = 2.30    # the dac's head, so each strip is a copy of its resistors
 
-# Resistor order from the left. The series pair xrx, the parallel four xrd and
-# the gate chain xrg each have their centroid in the middle of the array.
+# The replica current is the ratio of xrd to xrx, and the gate drop follows
+# the dac's resistors, so the three groups share one array at the dac's
+# pitch with each group's centroid at its middle.
 RESISTORS = [
     ("xrd0", "vdd", "rd"),
     ("xrx0", "vdd", "sx0"),
@@ -47,6 +48,7 @@ RESISTORS = [
 ]
 
 UNITS    = 8
+DUMMY_W  = 2 * 0.29 + 0.15   # one-finger dummy beside the replica pair
 
 # ============================================================================
 # Wiring
@@ -124,8 +126,8 @@ def row(cell, base, fets, tap, left, right):
         ptap(cell, strip)
     else:
         ntap(cell, strip)
+    via1(cell, right - 0.3, base + TAP_H / 2)
     lane(cell, tap_net, base + TAP_H / 2, [right - 0.3])
-    box(cell, "via", right - 0.375, base + 0.175, right - 0.225, base + 0.325)
 
     lanes = {net: base + TAP_H + 0.6 + PITCH * index for index, net in enumerate(low)}
     foot = base + TAP_H + 0.6 + PITCH * len(low)
@@ -165,7 +167,7 @@ def row(cell, base, fets, tap, left, right):
 def resistors(cell, x0, base):
     """The ten res_high_po strips; base is the foot of the lower heads. Returns the top."""
     heads = {}
-    for index, (name, upper, lower) in enumerate(RESISTORS):
+    for index, (_, upper, lower) in enumerate(RESISTORS):
         x = x0 + index * RES_PITCH
         res_high_po(cell, x, base + RES_HEAD, RES_L, 1.0, RES_HEAD)
         for end, net in ((base, lower), (base + RES_HEAD + RES_L, upper)):
@@ -206,10 +208,12 @@ def units(cell, x0, base):
     """Eight dac units on nb with a dummy at each end, and xmdon; returns the top."""
     tap = (x0 - 1.0, base, x0 + 18.0, base + TAP_H)
     ptap(cell, tap)
+    via1(cell, tap[2] - 0.3, base + TAP_H / 2)
     lane(cell, "vss", base + TAP_H / 2, [tap[2] - 0.3])
-    box(cell, "via", tap[2] - 0.375, base + 0.175, tap[2] - 0.225, base + 0.325)
 
-    # unit feet on a source rail joined to the tap
+    # The copies are the dac's own unit at its pitch, with a tied-off dummy at
+    # each end as its ring has, so that the drop in the replica gate path
+    # tracks the dac's units.
     foot = base + TAP_H + 1.0
     count = UNITS + 2
     rail_right = x0 + (count - 1) * PITCH_X + 0.915
@@ -262,29 +266,35 @@ def core(layout):
     bottom, y = resistors(cell, 1.0, 0.0)
     y = units(cell, 0.0, y + ROW_GAP)
 
-    # nb mirrors, the reference in the middle row beside the follower load
-    mirror = 34.61
+    # The L = 4 mirrors on nb are stacked with their fingers on one grid and
+    # the reference in the middle, so that a gradient up the stack moves
+    # xmxs and xmcgs against it by the same amount and in opposite senses.
+    # The follower load shares the reference row.
+    mirror = 9 * 0.29 + 8 * 4.0
     y = row(cell, y + ROW_GAP, [Fet(0.0, 4.25, 8, 4.0, "vss", "vcm", "nb")], "p", left, right)
     y = row(cell, y + ROW_GAP, [Fet(0.0, 2.0, 8, 4.0, "vss", "iref", "nb"),
                                 Fet(mirror + 1.0, 4.0, 6, 1.0, "vss", "nb", "nb")], "p", left, right)
     y = row(cell, y + ROW_GAP, [Fet(0.0, 2.25, 8, 4.0, "vss", "vbp", "nb")], "p", left, right)
 
-    # replica pair between dummies as the mixer draws its pair, tail switch copy, clamp
+    # xmrep is one island of the mixer's pair, five 5 um fingers with a
+    # dummy 0.4 um off each side as there, so that its edges and its density
+    # match the devices that it copies
     pair_x = 1.0
     y = row(cell, y + ROW_GAP, [
-        Fet(pair_x - 0.4 - 0.73, 5.0, 1, 0.15, "vss", "vss", "vss", dummy=True),
+        Fet(pair_x - 0.4 - DUMMY_W, 5.0, 1, 0.15, "vss", "vss", "vss", dummy=True),
         Fet(pair_x, 5.0, 5, 0.15, "trep", "rd", "rgate"),
-        Fet(pair_x + 2.49 + 0.4, 5.0, 1, 0.15, "vss", "vss", "vss", dummy=True),
+        Fet(pair_x + 6 * 0.29 + 5 * 0.15 + 0.4, 5.0, 1, 0.15, "vss", "vss", "vss", dummy=True),
         Fet(6.0, 2.0, 1, 0.15, "vss", "trep", "vdd"),
         Fet(9.0, 4.0, 1, 0.5, "vdd", "iref", "iref"),
     ], "p", left, right)
 
-    # native follower
+    # native follower, a row of its own for the thick-oxide marker
     follower = Fet(1.0, 5.0, 4, 0.5, "nb", "vdd", "fgate")
     y = row(cell, y + ROW_GAP, [follower], "p", left, right)
     native(cell, follower)
 
-    # lvt pfets in one well, their bodies on vdd
+    # lvt pfets in one well, their bodies on vdd. The well starts 2.25 um
+    # above the follower's HVI, clear of the 0.7 um that HVI needs to it.
     base = y + 1.5
     pfets = [Fet(1.0, 5.5, 6, 1.0, "sx", "vbp", "vbp", kind="p"),
              Fet(10.5, 5.0, 12, 1.0, "rd", "vcm", "vbp", kind="p")]
