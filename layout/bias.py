@@ -17,6 +17,7 @@ from dac import PITCH_X, unit
 # metal3 bus in the channel at the right, and the MIMs beyond the channel
 # reach the buses on metal4, so no metal3 runs under a plate.
 
+PORTS    = ["iref", "vcm", "nb", "vdd", "vss", "fgate", "grep", "rgate"]
 BUSES    = ["vss", "vdd", "nb", "fgate", "iref", "rgate", "grep", "vcm", "vbp", "sx", "rd"]
 BUS_X    = 46.0
 BUS_STEP = 1.0
@@ -268,7 +269,7 @@ def core(layout):
 
     # The L = 4 mirrors on nb are stacked with their fingers on one grid and
     # the reference in the middle, so that a gradient up the stack moves
-    # xmxs and xmcgs against it by the same amount and in opposite senses.
+    # xmxs and xmcgs off the reference in opposite senses.
     # The follower load shares the reference row.
     mirror = 9 * 0.29 + 8 * 4.0
     y = row(cell, y + ROW_GAP, [Fet(0.0, 4.25, 8, 4.0, "vss", "vcm", "nb")], "p", left, right)
@@ -307,8 +308,8 @@ def core(layout):
     # MIMs on metal4 to the buses
     caps = [("xcvcm", 20.0, "vcm", "vss"), ("xcx", 19.0, "iref", "vss"), ("xcg", 15.0, "vcm", "grep")]
     y = bottom + 1.0
-    for name, side, upper, lower in caps:
-        plate = mim(cell, MIM_X, y, side, side)
+    for _, side, upper, lower in caps:
+        mim(cell, MIM_X, y, side, side)
         box(cell, "m3", MIM_X - 2.0, y, MIM_X, y + 1.0)
         tab = (MIM_X - 1.5, y + 0.5)
         via3(cell, *tab)
@@ -324,7 +325,7 @@ def core(layout):
     for net in BUSES:
         x = bus_x(net)
         box(cell, "m3", x - BUS_HALF, bottom, x + BUS_HALF, top)
-        if net in ("iref", "vcm", "nb", "vdd", "vss", "fgate", "grep", "rgate"):
+        if net in PORTS:
             label(cell, "m3", (x - BUS_HALF, top - 1.0, x + BUS_HALF, top), net)
 
     finish(cell)
@@ -343,7 +344,7 @@ def draw(layout):
     # both loops closed at the bus heads
     for a, b in (("fgate", "iref"), ("rgate", "grep")):
         box(cell, "m3", bus_x(a) - BUS_HALF, top - 0.4, bus_x(b) + BUS_HALF, top)
-    for net in ("iref", "vcm", "nb", "vdd", "vss"):
+    for net in PORTS[:5]:
         x = bus_x(net)
         label(cell, "m3", (x - BUS_HALF, top - 1.0, x + BUS_HALF, top), net)
     return cell

@@ -31,7 +31,7 @@ driver must centre its outputs on vcm, which the replica bias sets.
 | Cell | Ports | Contents |
 |---|---|---|
 | mixer | bbp bbn gp gn lo outp outn vss | coupling MIMs, M1/M2 pair (ABBA, dummies), M3 tail switch |
-| bias | iref vcm nb vdd vss | replica of one pair device over a 1/32 tail-switch copy with the DAC's mid-code drop, vcm decoupling, native-follower nb buffer |
+| bias | iref vcm nb vdd vss | replica of one pair device over a 1/32 tail-switch copy with the DAC's mid-code drop, vcm decoupling, native-follower nb buffer, drawn |
 | dac | bbp bbn gp gn d5..d0 nb vdd vss | res_high_po gate resistors, binary current units, 32-unit reference on gn |
 | sense | outp outn lo en sp sn vdd vss | AC coupling, LO-driven switches, enable switches, res_high_po and MIM filter |
 | preamp | sp sn az en op on nb vdd vss | single-stage PMOS amplifier with input offset storage |
@@ -149,13 +149,13 @@ calibrates and then upconverts), is run on a fresh machine with
     make setup system
 
 and the tests, which run pytest and then `signoff run` whole on each of the
-five configurations in `signoff/` (caeltone, mixer, dac, sense and
-comparator), with
+six configurations in `signoff/` (caeltone, mixer, dac, sense,
+comparator and bias), with
 
     make setup check
 
 `make setup` installs the Debian and Python packages and stops if a tool that
-comes with the machine is missing. `make layout` draws mixer, dac, sense and comparator
+comes with the machine is missing. `make layout` draws mixer, dac, sense, comparator and bias
 into `build/gds/` (never committed), and `make check` draws them first.
 `.ci/run` runs `make setup`, builds the d_cosim library from source, runs
 `make check`, prints the run time of each bench at each corner and prints
