@@ -80,20 +80,6 @@ xrvt vdd   vr    vss sky130_fd_pr__res_high_po w=1 l=54.75
 xrvb vr    nvr   vss sky130_fd_pr__res_high_po w=1 l=20.4
 xmvr nvr   en    vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=4 ad=1.16 as=2.32 pd=9.16 ps=18.32
 
-* ============================================================================
-* Wire loads
-* ============================================================================
-
-cwop   op     vss 10f
-cwon   on     vss 10f
-cwgp   gp     vss 5f
-cwgn   gn     vss 5f
-cwpp   platep vss 30f
-cwpn   platen vss 30f
-cwtail tail   vss 5f
-cwcm   cm     vss 5f
-cwtg   tailgate vss 2f
-
 .ends preamp_core
 
 * ============================================================================

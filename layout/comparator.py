@@ -2,7 +2,7 @@
 # comparator.py      StrongARM comparator with SR output latch
 # ----------------------------------------------------------------------------
 
-from core import BAR, BAR_GAP, SD, box, finish, gate_bar, label, mos_row, ntap, ptap
+from core import BAR, BAR_GAP, SD, box, finish, gate_bar, label, mos_row, ntap, ptap, stack
 
 # ============================================================================
 # Floor plan
@@ -59,21 +59,6 @@ VDD_X      = 8.4
 EDGE       = 8.7
 PIN_TOP    = 9.0
 PIN_LOW    = -20.6
-
-HALF = {"m1": 0.145, "m2": 0.145, "m3": 0.2}
-CUT  = {("m1", "m2"): ("via", 0.15), ("m2", "m3"): ("via2", 0.20)}
-
-
-def stack(cell, x, y, top, bottom="m1"):
-    """Narrow via pad, so that it fits on one strip of a 0.15 um finger."""
-    metals = ["m1", "m2", "m3"]
-    chosen = metals[metals.index(bottom):metals.index(top) + 1]
-    for metal in chosen:
-        box(cell, metal, x - HALF[metal], y - 0.225, x + HALF[metal], y + 0.225)
-    for lower, upper in zip(chosen, chosen[1:]):
-        name, size = CUT[lower, upper]
-        box(cell, name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
 
 def vertical(cell, metal, x, y1, y2):
     half = 0.145 if metal == "m1" else 0.15

@@ -9,7 +9,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 ROOT = Path(__file__).resolve().parents[1]
-CELLS = ["mixer", "dac", "sense", "comparator", "bias"]
+CELLS = ["mixer", "dac", "sense", "comparator", "bias", "preamp"]
 
 # ============================================================================
 # Layers
@@ -113,6 +113,22 @@ def via_stack(cell, rect, bottom, top):
         cut_array(cell, cut, rect, size, space, inset)
     return rect
 
+
+# metal half widths and cuts of the narrow pad
+HALF = {"m1": 0.145, "m2": 0.145, "m3": 0.2}
+CUT  = {("m1", "m2"): ("via", 0.15), ("m2", "m3"): ("via2", 0.20)}
+
+
+def stack(cell, x, y, top, bottom="m1"):
+    """Narrow via pad, so that it fits on one strip of a 0.15 um finger."""
+    metals = ["m1", "m2", "m3"]
+    chosen = metals[metals.index(bottom):metals.index(top) + 1]
+    for metal in chosen:
+        box(cell, metal, x - HALF[metal], y - 0.225, x + HALF[metal], y + 0.225)
+    for lower, upper in zip(chosen, chosen[1:]):
+        name, size = CUT[lower, upper]
+        box(cell, name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
 # ============================================================================
 # Transistor row
 # ============================================================================
@@ -185,7 +201,8 @@ def gate_bar(cell, fingers, y):
     count = max(1, int((fingers[-1] - fingers[0]) / 0.36 + 1e-6) + 1)
     step = (fingers[-1] - fingers[0]) / (count - 1) if count > 1 else 0.0
     for index in range(count):
-        centre = fingers[0] + index * step
+        # on the grid first, so that both edges of the cut round alike
+        centre = nm(fingers[0] + index * step) / 1000.0
         box(cell, "mcon", centre - 0.085, y + 0.08, centre + 0.085, y + 0.25)
     return box(cell, "m1", fingers[0] - 0.145, y + 0.02, fingers[-1] + 0.145, y + BAR - 0.02)
 
