@@ -11,84 +11,91 @@ from core import (BAR, BAR_GAP, SD, box, finish, gate_bar, label, mim, mos_row, 
 # Floor plan
 # ============================================================================
 
-# From the bottom: the poly resistors, the loads over the substrate tap, the
-# enable and tail pfets, the input pair in a well of its own, the switches
+# From the bottom up come the poly resistors, the loads over the substrate
+# tap, the enable and tail pfets, the input pair in a well of its own, the switches
 # and the two storage MIMs. The p side (on, gp, platep, sp) is drawn at x < 0
 # and the n side is its mirror image. The phase logic stands to the right.
 # Metal2 runs horizontally, metal3 vertically, and the MIM plates take
 # metal3 and metal4.
 
-RES_Y      = 2.5      # lower end of the resistor bodies
-CM_LENGTH  = 13.75    # eight strips a side make 110 um
-CM_PITCH   = 1.6
-TOP_LENGTHS = [13.69, 13.69, 13.69, 13.68]   # 54.75 um in strips on the 5 nm grid
-LOW_LENGTH = 10.2     # two strips make 20.4 um
-DIV_X      = 14.0     # first divider strip
-DIV_PITCH  = 2.3
-LINE_HEAD  = 17.3     # via pads on the upper resistor heads
+RES_Y          = 2.5          # lower end of the resistor bodies
+CM_LENGTH      = 13.75        # eight strips a side make 110 um
+CM_PITCH       = 1.6
+TOP_LENGTHS    = [13.69, 13.69, 13.69, 13.68]  # 54.75 um in strips on the 5 nm grid
+LOW_LENGTH     = 10.2         # two strips make 20.4 um
+DIV_X          = 14.0         # first divider strip
+DIV_PITCH      = 2.3
+LINE_HEAD      = 17.3         # via pads on the upper resistor heads
 
-TAP_LOW    = (19.8, 20.3)
-LOAD_Y     = 21.0
-LOAD_W     = 5.0
-LOAD_L     = 2.0
-LINE_LON   = 22.5
-LINE_LOP   = 24.5
-LINE_NB    = 26.365
-PIN_BREAK  = 26.95    # cm and tailgate pins
-LINE_ENB   = 27.5
+TAP_LOW        = (19.8, 20.3)
+LOAD_Y         = 21.0
+LOAD_W         = 5.0
+LOAD_L         = 2.0
+LINE_LON       = 22.5
+LINE_LOP       = 24.5
+LINE_NB        = 26.365
+PIN_BREAK      = 26.95        # cm and tailgate pins
+LINE_ENB       = 27.5
 
-TAIL_Y     = 28.5     # enable and tail pfets
-TAIL_W     = 4.0
-LINE_VDD   = 29.3
-LINE_TOP   = 31.5
-TAP_VDD_X  = 4.5
+TAIL_Y         = 28.5         # enable and tail pfets
+TAIL_W         = 4.0
+LINE_VDD       = 29.3
+LINE_TOP       = 31.5
+TAP_VDD_X      = 4.5
 
-TAP_TAIL   = (35.1, 35.6)
-PAIR_Y     = 36.0
-PAIR_W     = 4.5
-PAIR_L     = 0.5
-PAIR       = "ABBAABBA"   # finger pairs, A = xmip, B = xmin
-LINE_PON   = 37.2
-LINE_POP   = 39.3
-LINE_GP    = 41.6
-LINE_GN    = 42.2
+TAP_TAIL       = (35.1, 35.6)
+PAIR_Y         = 36.0
+PAIR_W         = 4.5
+PAIR_L         = 0.5
+# Finger pairs of xmip (A) and xmin (B) about one centroid, with a dummy at
+# each end, so that gradients and edges move both sides alike and leave less
+# offset for the MIMs to store.
+PAIR           = "ABBAABBA"
+LINE_PON       = 37.2
+LINE_POP       = 39.3
+LINE_GP        = 41.6
+LINE_GN        = 42.2
 
-LINE_AMP   = 42.8
-LINE_PARK  = 43.4
-SWITCH_Y   = 44.0
-SWITCH_W   = 0.84
-LINE_SW    = 44.42    # pads on the switch strips
-LINE_PLATE = 45.2
-LINE_HOLD  = 45.75
-LINE_VR    = 46.3
-TAP_HIGH   = (46.9, 47.4)
+LINE_SHIELD    = 42.8         # vss between the gate lines and the logic tracks
+LINE_AMP       = 43.4
+LINE_PARK      = 44.0
+SWITCH_Y       = 44.6
+SWITCH_W       = 0.84
+LINE_SW        = 45.02        # pads on the switch strips
+LINE_PLATE     = 45.8
+LINE_HOLD      = 46.35
+LINE_VR        = 46.9
+TAP_HIGH       = (47.5, 48.0)
 
-MIM_Y      = 48.5
-MIM_W      = 22.2
-MIM_UNIT   = 11.1
-MIM_GAP    = 2.0
+# The storage halves stack ABBA about one centroid, so that a dielectric
+# gradient keeps the two 1 pF sides equal and their kT/C and injected charge
+# common mode.
+MIM_Y          = 49.1
+MIM_W          = 22.2
+MIM_UNIT       = 11.1
+MIM_GAP        = 2.0
 
-OUT_X      = 10.5     # on and op risers
-GATE_X     = 12.9     # gp and gn risers
-PLATE_X    = 14.91    # platep and platen risers
-EDGE       = 17.7
-VSS_X      = 17.5
-PIN_X      = 16.75
+OUT_X          = 10.5         # on and op risers
+GATE_X         = 12.9         # gp and gn risers
+PLATE_X        = 14.91        # platep and platen risers
+EDGE           = 17.7
+VSS_X          = 17.5
+PIN_X          = 16.75
 
-# phase logic: xin, xia, xib, xic, xid, then the nor gate's park and az halves
-LOGIC_X    = 28.5
-LOGIC_PITCH = 1.5
+# phase logic columns xin, xia, xib, xic, xid, then the nor gate's park and az halves
+LOGIC_X        = 28.5
+LOGIC_PITCH    = 1.5
 LOGIC_TAP_LOW  = (32.6, 33.1)
-LOGIC_N_Y  = 34.0
-LOGIC_P_Y  = 37.03
+LOGIC_N_Y      = 34.0
+LOGIC_P_Y      = 37.03
 LOGIC_TAP_HIGH = (39.6, 40.1)
-LINK_CHAIN = 35.3
-LINK_INPUT = 36.1
-LOGIC_EDGE = 41.3
-LOGIC_VDD_X = 41.0
-LOGIC_VSS_X = 40.4
-VR_X       = 22.05
-NVR_X      = 23.0
+LINK_CHAIN     = 35.3
+LINK_INPUT     = 36.1
+LOGIC_EDGE     = 41.3
+LOGIC_VDD_X    = 41.0
+LOGIC_VSS_X    = 40.4
+VR_X           = 22.05        # vr riser between the divider halves
+NVR_X          = 23.0         # divider switch xmvr
 
 # ============================================================================
 # Wiring
@@ -521,9 +528,14 @@ def core(layout):
     run(cell, "m2", mid(vr_straps[0]), LINE_VR, VR_X, LINE_VR)
     run(cell, "m3", VR_X, LINE_HEAD, VR_X, LINE_VR)
     pad(cell, VR_X, LINE_VR, "m2", "m3")
-    run(cell, "m2", -12.035, LINE_HOLD, LOGIC_X + 2 * LOGIC_PITCH + 0.65, LINE_HOLD)
+    # Every logic track crosses both gate risers, and a vss line keeps them
+    # off the gate lines. The gates float while amplifying, and amp rising
+    # 1.48 fF from gn against 0.51 fF from gp gave 1.5 mV of offset.
+    run(cell, "m2", -GATE_X - 0.4, LINE_HOLD, LOGIC_X + 2 * LOGIC_PITCH + 0.65, LINE_HOLD)
     run(cell, "m2", -15.435, LINE_PARK, LOGIC_X + 4 * LOGIC_PITCH + 0.65, LINE_PARK)
     run(cell, "m2", -14.385, LINE_AMP, LOGIC_X + 5 * LOGIC_PITCH + 0.75, LINE_AMP)
+    run(cell, "m2", -VSS_X, LINE_SHIELD, GATE_X + 0.5, LINE_SHIELD)
+    pad(cell, -VSS_X, LINE_SHIELD, "m2", "m3")
 
     # switch tap, joined to the lower one down the left edge
     ptap(cell, (-EDGE, TAP_HIGH[0], 16.2, TAP_HIGH[1]))
