@@ -159,7 +159,7 @@ def serpentine(cell, xs, y, lengths, width):
 
 
 def resistors(cell):
-    """xrcn, xrcp and the vr divider in one implant window; returns the upper head pads."""
+    """xrcn, xrcp and the vr divider; returns the x of each terminal's upper head."""
     cm_xs = [(index + 0.5) * CM_PITCH for index in range(8)]
     left = serpentine(cell, [-x for x in cm_xs], RES_Y, [CM_LENGTH] * 8, 0.35)
     right = serpentine(cell, cm_xs, RES_Y, [CM_LENGTH] * 8, 0.35)
@@ -256,8 +256,8 @@ def input_pair(cell):
 
     # tail on the outer strips and between pairs, drains inside each pair
     nets = {}
-    for index, device_name in enumerate(PAIR):
-        nets[2 * index + 2] = device_name
+    for index, name in enumerate(PAIR):
+        nets[2 * index + 2] = name
     for index, strap in enumerate(straps):
         net = nets.get(index)
         if net is None:
@@ -352,32 +352,28 @@ def switches(cell, side):
 
 
 def storage(cell):
-    """xcsp (A) and xcsn (B) as 22.2 by 11.1 um halves stacked ABBA."""
+    """xcsp (A) and xcsn (B) as 22.2 by 11.1 um halves stacked ABBA.
+
+    Each half takes its own stubs from the gate riser and the plate riser of
+    its side, and both risers of a side run the full height, so that the
+    two sides carry the same wiring.
+    """
     x = -MIM_W / 2
     rows = [MIM_Y + index * (MIM_UNIT + MIM_GAP) for index in range(4)]
-    units = [mim(cell, x, y, MIM_W, MIM_UNIT) for y in rows]
+    top = rows[3] + MIM_UNIT
 
-    # B halves share one bottom plate and join their top plates in the gap
-    box(cell, "m3", x - 0.14, rows[1] - 0.14, -x + 0.14, rows[2] + MIM_UNIT + 0.14)
-    box(cell, "m4", -3.0, rows[1] + MIM_UNIT, 3.0, rows[2])
+    for side, line in ((-1, LINE_GP), (1, LINE_GN)):
+        run(cell, "m3", side * GATE_X, line, side * GATE_X, top - 3.0, half=0.25)
+        pad(cell, side * GATE_X, line, "m2", "m3", half=0.25)
+        run(cell, "m4", side * PLATE_X, LINE_PLATE, side * PLATE_X, top - 1.0, half=0.25)
 
-    # gp rises on the left to both A bottom plates, platep beside it on metal4
-    run(cell, "m3", -GATE_X, LINE_GP, -GATE_X, rows[3] + 3.0, half=0.25)
-    pad(cell, -GATE_X, LINE_GP, "m2", "m3", half=0.25)
-    for unit in (units[0], units[3]):
-        y = unit["capm"][1] + 3.0
-        box(cell, "m3", -GATE_X - 0.25, y - 0.5, unit["bottom"][0], y + 0.5)
-    run(cell, "m4", -PLATE_X, LINE_PLATE, -PLATE_X, rows[3] + 7.5, half=0.25)
-    for unit in (units[0], units[3]):
-        y = unit["capm"][1] + 7.5
-        box(cell, "m4", -PLATE_X - 0.25, y - 0.5, unit["capm"][0], y + 0.5)
-
-    # gn and platen on the right to the B halves
-    run(cell, "m3", GATE_X, LINE_GN, GATE_X, rows[1] + 3.0, half=0.25)
-    pad(cell, GATE_X, LINE_GN, "m2", "m3", half=0.25)
-    box(cell, "m3", units[1]["bottom"][2], rows[1] + 2.5, GATE_X + 0.25, rows[1] + 3.5)
-    run(cell, "m4", PLATE_X, LINE_PLATE, PLATE_X, rows[1] + 7.5, half=0.25)
-    box(cell, "m4", units[1]["capm"][2], rows[1] + 7.0, PLATE_X + 0.25, rows[1] + 8.0)
+    for index, y in enumerate(rows):
+        unit = mim(cell, x, y, MIM_W, MIM_UNIT)
+        side = -1 if index in (0, 3) else 1
+        bottom = unit["bottom"][0] if side < 0 else unit["bottom"][2]
+        capm = unit["capm"][0] if side < 0 else unit["capm"][2]
+        box(cell, "m3", bottom, y + 2.5, side * (GATE_X + 0.25), y + 3.5)
+        box(cell, "m4", capm, y + 7.0, side * (PLATE_X + 0.25), y + 8.0)
 
 # ============================================================================
 # Phase logic
