@@ -53,6 +53,7 @@ PAIR_L         = 0.5
 PAIR           = "ABBAABBA"
 LINE_PON       = 37.2
 LINE_POP       = 39.3
+LINE_GUARD     = 41.0         # vss under the gate lines
 LINE_GP        = 41.6
 LINE_GN        = 42.2
 
@@ -67,13 +68,14 @@ LINE_HOLD      = 46.35
 LINE_VR        = 46.9
 TAP_HIGH       = (47.5, 48.0)
 
-# The storage halves stack ABBA about one centroid, so that a dielectric
-# gradient keeps the two 1 pF sides equal and their kT/C and injected charge
-# common mode.
+# The storage quarters stack ABBABAAB about one centroid, so that a
+# dielectric gradient keeps the two 1 pF sides equal and their kT/C and
+# injected charge common mode. Each side also has one end row.
 MIM_Y          = 49.1
 MIM_W          = 22.2
-MIM_UNIT       = 11.1
-MIM_GAP        = 2.0
+MIM_UNIT       = 5.55
+MIM_GAP        = 1.6
+MIM_ROWS       = "ABBABAAB"
 
 OUT_X          = 10.5         # on and op risers
 GATE_X         = 12.9         # gp and gn risers
@@ -287,8 +289,10 @@ def input_pair(cell):
         box(cell, "m1", x - 0.145, bar[1], x + 0.145, line)
         stack(cell, x, line, "m2")
         (gp_x if net == "A" else gn_x).append(x)
+    # The gn line runs as far left as the gp line runs right, and each has
+    # one vss line beside it, so that both gates see the same wiring.
     run(cell, "m2", -GATE_X, LINE_GP, max(gp_x), LINE_GP)
-    run(cell, "m2", min(gn_x), LINE_GN, GATE_X, LINE_GN)
+    run(cell, "m2", -max(gp_x), LINE_GN, GATE_X, LINE_GN)
 
     # dummy gates onto the outer tail strips
     for finger, strap in ((centres[0], straps[0]), (centres[-1], straps[-1])):
@@ -352,28 +356,28 @@ def switches(cell, side):
 
 
 def storage(cell):
-    """xcsp (A) and xcsn (B) as 22.2 by 11.1 um halves stacked ABBA.
+    """xcsp (A) and xcsn (B) as 22.2 by 5.55 um quarters in MIM_ROWS order.
 
-    Each half takes its own stubs from the gate riser and the plate riser of
-    its side, and both risers of a side run the full height, so that the
+    Each quarter takes its own stubs from the gate riser and the plate riser
+    of its side, and both risers of a side run the full height, so that the
     two sides carry the same wiring.
     """
     x = -MIM_W / 2
-    rows = [MIM_Y + index * (MIM_UNIT + MIM_GAP) for index in range(4)]
-    top = rows[3] + MIM_UNIT
+    rows = [MIM_Y + index * (MIM_UNIT + MIM_GAP) for index in range(len(MIM_ROWS))]
+    top = rows[-1] + MIM_UNIT
 
     for side, line in ((-1, LINE_GP), (1, LINE_GN)):
-        run(cell, "m3", side * GATE_X, line, side * GATE_X, top - 3.0, half=0.25)
+        run(cell, "m3", side * GATE_X, line, side * GATE_X, top - 3.5, half=0.25)
         pad(cell, side * GATE_X, line, "m2", "m3", half=0.25)
         run(cell, "m4", side * PLATE_X, LINE_PLATE, side * PLATE_X, top - 1.0, half=0.25)
 
     for index, y in enumerate(rows):
         unit = mim(cell, x, y, MIM_W, MIM_UNIT)
-        side = -1 if index in (0, 3) else 1
+        side = -1 if MIM_ROWS[index] == "A" else 1
         bottom = unit["bottom"][0] if side < 0 else unit["bottom"][2]
         capm = unit["capm"][0] if side < 0 else unit["capm"][2]
-        box(cell, "m3", bottom, y + 2.5, side * (GATE_X + 0.25), y + 3.5)
-        box(cell, "m4", capm, y + 7.0, side * (PLATE_X + 0.25), y + 8.0)
+        box(cell, "m3", bottom, y + 1.0, side * (GATE_X + 0.25), y + 2.0)
+        box(cell, "m4", capm, y + 3.5, side * (PLATE_X + 0.25), y + 4.5)
 
 # ============================================================================
 # Phase logic
@@ -530,8 +534,9 @@ def core(layout):
     run(cell, "m2", -GATE_X - 0.4, LINE_HOLD, LOGIC_X + 2 * LOGIC_PITCH + 0.65, LINE_HOLD)
     run(cell, "m2", -15.435, LINE_PARK, LOGIC_X + 4 * LOGIC_PITCH + 0.65, LINE_PARK)
     run(cell, "m2", -14.385, LINE_AMP, LOGIC_X + 5 * LOGIC_PITCH + 0.75, LINE_AMP)
-    run(cell, "m2", -VSS_X, LINE_SHIELD, GATE_X + 0.5, LINE_SHIELD)
-    pad(cell, -VSS_X, LINE_SHIELD, "m2", "m3")
+    for line in (LINE_GUARD, LINE_SHIELD):
+        run(cell, "m2", -VSS_X, line, GATE_X + 0.5, line)
+        pad(cell, -VSS_X, line, "m2", "m3")
 
     # switch tap, joined to the lower one down the left edge
     ptap(cell, (-EDGE, TAP_HIGH[0], 16.2, TAP_HIGH[1]))
