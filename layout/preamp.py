@@ -78,6 +78,9 @@ MIM_GAP        = 1.6
 MIM_ROWS       = "ABBABAAB"
 
 OUT_X          = 10.5         # on and op risers
+HOLD_SWITCH_X  = 12.035       # xmhp (xmhn)
+INPUT_SWITCH_X = 14.385       # xmsp (xmsn)
+PLATE_SWITCH_X = 15.435       # xmvp (xmvn)
 GATE_X         = 12.9         # gp and gn risers
 PLATE_X        = 14.91        # platep and platen risers
 EDGE           = 17.7
@@ -98,6 +101,8 @@ LOGIC_VDD_X    = 41.0
 LOGIC_VSS_X    = 40.4
 VR_X           = 22.05        # vr riser between the divider halves
 NVR_X          = 23.0         # divider switch xmvr
+NVR_Y          = 20.9
+LINE_NVR       = 21.9
 
 # ============================================================================
 # Wiring
@@ -307,9 +312,9 @@ def input_pair(cell):
 
 def switches(cell, side):
     """Hold, vr and input switches of one side; returns the vr strap."""
-    plate = device(cell, side, 15.435, SWITCH_Y, SWITCH_W, gate="bottom")   # xmvp
-    source = device(cell, side, 14.385, SWITCH_Y, SWITCH_W, gate="bottom")  # xmsp
-    hold = device(cell, side, 12.035, SWITCH_Y, SWITCH_W, gate="top")       # xmhp
+    plate = device(cell, side, PLATE_SWITCH_X, SWITCH_Y, SWITCH_W, gate="bottom")
+    source = device(cell, side, INPUT_SWITCH_X, SWITCH_Y, SWITCH_W, gate="bottom")
+    hold = device(cell, side, HOLD_SWITCH_X, SWITCH_Y, SWITCH_W, gate="top")
     plate_inner, vr = plate["straps"]
     sp, source_outer = source["straps"]
     out, break_side = hold["straps"]
@@ -385,7 +390,7 @@ def storage(cell):
 
 
 def inverter(cell, x, p_width=0.84):
-    """nfet under pfet at x with their gates linked; returns the drain straps."""
+    """nfet under pfet at x with their gates linked; returns both rows."""
     n = mos_row(cell, x - 0.365, LOGIC_N_Y, 0.42, 1, gate="top")
     p = mos_row(cell, x - 0.365, LOGIC_P_Y, p_width, 1, kind="p", gate="bottom")
     low, high = n["bars"]["top"], p["bars"]["bottom"]
@@ -477,7 +482,7 @@ def logic(cell, enb_target):
     pad(cell, amp_x, amp_y, "m2", "m3")
     run(cell, "m3", amp_x, amp_y, amp_x, LINE_AMP)
     pad(cell, amp_x, LINE_AMP, "m2", "m3")
-    return en_x, risers
+    return en_x
 
 # ============================================================================
 # Cells
@@ -492,7 +497,8 @@ def core(layout):
     # ------------------------------------------------------------------------
 
     heads = resistors(cell)
-    pads = {net: pad(cell, x, LINE_HEAD, "li", "m3" if net != "nvr" else "m2") for net, x in heads.items()}
+    for net, x in heads.items():
+        pad(cell, x, LINE_HEAD, "li", "m3" if net != "nvr" else "m2")
     ptap(cell, (-EDGE, TAP_LOW[0], LOGIC_VSS_X + 0.15, TAP_LOW[1]))
     port(cell, "m1", (-EDGE, TAP_LOW[0], -EDGE + 1.0, TAP_LOW[1]), "vss")
     loads(cell)
@@ -528,12 +534,12 @@ def core(layout):
     run(cell, "m2", mid(vr_straps[0]), LINE_VR, VR_X, LINE_VR)
     run(cell, "m3", VR_X, LINE_HEAD, VR_X, LINE_VR)
     pad(cell, VR_X, LINE_VR, "m2", "m3")
-    # Every logic track crosses both gate risers, and a vss line keeps them
-    # off the gate lines. The gates float while amplifying, and amp rising
-    # 1.48 fF from gn against 0.51 fF from gp gave 1.5 mV of offset.
+
+    # The gates float while amplifying, so every logic track crosses both
+    # gate risers alike, and vss lines keep the tracks off the gate lines.
     run(cell, "m2", -GATE_X - 0.4, LINE_HOLD, LOGIC_X + 2 * LOGIC_PITCH + 0.65, LINE_HOLD)
-    run(cell, "m2", -15.435, LINE_PARK, LOGIC_X + 4 * LOGIC_PITCH + 0.65, LINE_PARK)
-    run(cell, "m2", -14.385, LINE_AMP, LOGIC_X + 5 * LOGIC_PITCH + 0.75, LINE_AMP)
+    run(cell, "m2", -PLATE_SWITCH_X, LINE_PARK, LOGIC_X + 4 * LOGIC_PITCH + 0.65, LINE_PARK)
+    run(cell, "m2", -INPUT_SWITCH_X, LINE_AMP, LOGIC_X + 5 * LOGIC_PITCH + 0.75, LINE_AMP)
     for line in (LINE_GUARD, LINE_SHIELD):
         run(cell, "m2", -VSS_X, line, GATE_X + 0.5, line)
         pad(cell, -VSS_X, line, "m2", "m3")
@@ -550,14 +556,14 @@ def core(layout):
     # Phase logic and divider switch
     # ------------------------------------------------------------------------
 
-    en_x, _ = logic(cell, enb_x)
-    divider = mos_row(cell, NVR_X, 20.9, 2.0, 4, gate="top")
+    en_x = logic(cell, enb_x)
+    divider = mos_row(cell, NVR_X, NVR_Y, 2.0, 4, gate="top")
     for strap in divider["straps"][0::2]:
         extend(cell, strap, TAP_LOW[1])
     for strap in divider["straps"][1::2]:
-        stack(cell, mid(strap), 21.9, "m2")
-    run(cell, "m2", mid(divider["straps"][1]), 21.9, heads["nvr"], 21.9)
-    run(cell, "m2", heads["nvr"], LINE_HEAD, heads["nvr"], 21.9)
+        stack(cell, mid(strap), LINE_NVR, "m2")
+    run(cell, "m2", mid(divider["straps"][1]), LINE_NVR, heads["nvr"], LINE_NVR)
+    run(cell, "m2", heads["nvr"], LINE_HEAD, heads["nvr"], LINE_NVR)
     bar = divider["bars"]["top"]
     bar_y = (bar[1] + bar[3]) / 2
     pad(cell, mid(bar), bar_y, "m1", "m3")
