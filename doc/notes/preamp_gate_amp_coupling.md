@@ -12,7 +12,7 @@ line ran 0.6 um below the amp track along its whole length. Both gates float
 while amplifying, so amp rising by 1.8 V moved gn about 1 mV further than gp
 after the offset had been stored.
 
-The logic tracks now sit 1.2 um higher, a vss line runs between them and the
+The logic tracks now sit 0.6 um higher, a vss line runs between them and the
 gate lines, and the hold track crosses both gate risers. Both gates now see
 0.08 fF from amp, 0.15 fF from hold and 0.13 fF from park. The same run
 makes no wrong decision, and the output offset is about 0.2 mV.
