@@ -3,8 +3,6 @@ bias_start: nb and vcm after the supply ramp
 * bias_start.sp      Bias cell start-up from the supply ramp
 * ----------------------------------------------------------------------------
 
-.include ../circuits/preamp.spice
-
 .option num_threads=1
 
 .param tramp = 10n
@@ -26,9 +24,8 @@ xtie  0 0 vdd vdd one zero sky130_fd_sc_hd__conb_1
 * Cell, loaded as in the top level
 * ============================================================================
 
-* The dac at mid-code and the preamp auto-zeroing hang on nb, the preamp on
-* its schematic until it is drawn. The baseband idles at vcm through 50 ohm,
-* as in the start-up bench.
+* The dac at mid-code and the preamp auto-zeroing hang on nb. The baseband
+* idles at vcm through 50 ohm, as in the start-up bench.
 xbias iref vcm nb vdd 0 bias
 xdac  bbp bbn gp gn one zero zero zero zero zero nb vdd 0 dac
 xpre  ssn ssp one one op on nb vdd 0 preamp
