@@ -7,7 +7,9 @@ the configuration listed the preamp as a cell with no layout. signoff then
 counts the row as met on the schematic only, which is a failure in a
 configuration of kind analog.
 
-The preamp is no longer listed there, and the bench includes its schematic
-itself, as the decision bench of the comparator does. The row is judged on
-the drawn bias and dac, with the preamp's estimated wire loads still on nb,
-until the preamp gets its layout.
+The preamp was then left out of the configuration, and the bench included
+its schematic itself, as the decision bench of the comparator does. Now that
+the preamp is drawn, the configuration lists it with its layout and the
+bench no longer includes the schematic. With bias, dac and preamp extracted
+the row reads 41.5 ns at tt and 54.9 ns at ss_cold, the worst corner
+(`signoff run signoff/bias.toml -j 2` on 2026-12-24).
