@@ -88,7 +88,7 @@ xant  antp antn antenna
 .tran 0.5p {tstop} 0 10p
 .save v(vdd) v(xdut.nb) v(vcm) v(iref) v(xdut.xsense.vref) v(xdut.gp) v(xdut.gn)
 + v(xdut.sp) v(xdut.sn) v(sense_en) v(xdut.op) v(xdut.on)
-+ v(xdut.xpre.xcore.vr) v(xdut.xpre.xcore.platep) v(xdut.xpre.xcore.platen)
++ v(xdut.xpre.xcore_vr) v(xdut.xpre.xcore_platep) v(xdut.xpre.xcore_platen)
 
 * Every node is judged at the start of each LO period, which is a transient
 * breakpoint, so the 4 GHz ripple is seen at one phase only. The final value
@@ -167,8 +167,8 @@ echo "wake_edge_ns = $&wake_edge_ns"
 let wave_vref   = v(xdut.xsense.vref)
 let wave_sense  = v(xdut.sp) - v(xdut.sn)
 let wave_common = (v(xdut.sp) + v(xdut.sn))/2
-let wave_vr     = v(xdut.xpre.xcore.vr)
-let wave_plates = (v(xdut.xpre.xcore.platep) + v(xdut.xpre.xcore.platen))/2
+let wave_vr     = v(xdut.xpre.xcore_vr)
+let wave_plates = (v(xdut.xpre.xcore_platep) + v(xdut.xpre.xcore_platen))/2
 let wave_output = (v(xdut.op) + v(xdut.on))/2
 let tol_vref    = 1m
 let tol_sense   = 0.12m
