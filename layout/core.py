@@ -9,7 +9,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 ROOT = Path(__file__).resolve().parents[1]
-CELLS = ["mixer", "dac", "sense", "comparator", "bias", "preamp"]
+CELLS = ["mixer", "dac", "sense", "comparator", "bias", "preamp", "caeltone"]
 
 # ============================================================================
 # Layers
@@ -88,6 +88,13 @@ def cut_array(cell, name, rect, size, space, inset):
             y = bottom + row * pitch
             box(cell, name, x, y, x + size, y + size)
     return columns * rows
+
+
+def text(cell, name, rect, string):
+    """Net name on a wire that is no port: a label without its pin shape."""
+    x1, y1, x2, y2 = rect
+    cell.shapes(layer(cell.layout(), name, LABEL)).insert(
+        kdb.Text(string, kdb.Trans(nm((x1 + x2) / 2), nm((y1 + y2) / 2))))
 
 
 def label(cell, name, rect, text):

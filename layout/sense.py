@@ -2,9 +2,7 @@
 # sense.py      Sense mixer and filter layout
 # ----------------------------------------------------------------------------
 
-import klayout.db as kdb
-
-from core import HEAD, LABEL, box, finish, label, layer, mim, mos_row, nm, ptap, res_high_po, via_stack
+from core import HEAD, box, finish, label, mim, mos_row, ptap, res_high_po, text, via_stack
 
 # ============================================================================
 # Floor plan
@@ -73,13 +71,6 @@ def pad(rect, half=0.25):
 
 def jumper(cell, first, second):
     box(cell, "li", min(first[0], second[0]), first[1], max(first[2], second[2]), first[3])
-
-
-def text(cell, name, rect, string):
-    """Net name on a wire that is no port: a label without its pin shape."""
-    x, y = centre(rect)
-    cell.shapes(layer(cell.layout(), name, LABEL)).insert(
-        kdb.Text(string, kdb.Trans(nm(x), nm(y))))
 
 # ============================================================================
 # Switch pair
