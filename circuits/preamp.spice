@@ -75,9 +75,10 @@ xmsn platen amp  sn    vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.24 as=0.24
 * vr from its own divider near the sense common mode, cut by en. Fed from sp
 * and sn through 50 kohm, the plates drew their start-up charge through the
 * sense filter and held vref and the sense output off for 400 ns at ss_cold.
-* 5 kohm settles the 2 pF of the plates in about 10 ns.
-xrvt vdd   vr    vss sky130_fd_pr__res_high_po w=1 l=54.75
-xrvb vr    nvr   vss sky130_fd_pr__res_high_po w=1 l=20.4
+* About 3.5 kohm, because 4.7 kohm left the drawn plates 2 ns late on the
+* sense path's wake at ss_hot.
+xrvt vdd   vr    vss sky130_fd_pr__res_high_po w=1 l=41.06
+xrvb vr    nvr   vss sky130_fd_pr__res_high_po w=1 l=15.3
 xmvr nvr   en    vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=4 ad=1.16 as=2.32 pd=9.16 ps=18.32
 
 .ends preamp_core

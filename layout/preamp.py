@@ -21,8 +21,9 @@ from core import (BAR, BAR_GAP, SD, box, finish, gate_bar, label, mim, mos_row, 
 RES_Y          = 2.5          # lower end of the resistor bodies
 CM_LENGTH      = 13.75        # eight strips a side make 110 um
 CM_PITCH       = 1.6
-TOP_LENGTHS    = [13.69, 13.69, 13.69, 13.68]  # 54.75 um in strips on the 5 nm grid
-LOW_LENGTH     = 10.2         # two strips make 20.4 um
+TOP_LENGTH     = 10.265       # four strips make 41.06 um
+LOW_LENGTH     = 7.65         # two strips make 15.3 um
+DIV_END        = 16.19        # upper end of the divider bodies, under LINE_HEAD
 DIV_X          = 14.0         # first divider strip
 DIV_PITCH      = 2.3
 LINE_HEAD      = 17.3         # via pads on the upper resistor heads
@@ -174,8 +175,8 @@ def resistors(cell):
 
     top_xs = [DIV_X + index * DIV_PITCH for index in range(4)]
     low_xs = [DIV_X + index * DIV_PITCH for index in range(4, 6)]
-    upper = serpentine(cell, top_xs, RES_Y, TOP_LENGTHS, 1.0)
-    lower = serpentine(cell, low_xs, RES_Y + TOP_LENGTHS[0] - LOW_LENGTH, [LOW_LENGTH] * 2, 1.0)
+    upper = serpentine(cell, top_xs, DIV_END - TOP_LENGTH, [TOP_LENGTH] * 4, 1.0)
+    lower = serpentine(cell, low_xs, DIV_END - LOW_LENGTH, [LOW_LENGTH] * 2, 1.0)
     jumper(cell, upper[-1][1], lower[0][1])
 
     # The 0.35 um strips share one implant window, since a lone one would be
