@@ -39,6 +39,7 @@ export FAST_LIB_FILES     = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export DIE_AREA           = 0 0 70 70
 export CORE_AREA          = 5 5 65 65
 export PLACE_DENSITY      = 0.50
+export IO_CONSTRAINTS     = $(CAELTONE_ROOT)/flow/io.tcl
 
 # flow/run.sh writes the hooks into the work folder
 export PRE_DETAIL_PLACE_TCL = $(WORK_HOME)/tie_padding.tcl
