@@ -12,7 +12,7 @@ PYTHON    ?= python3
 comma     := ,
 space     := $(subst ,, )
 
-.PHONY: all setup cosim layout test check system runtimes crossings plots drift clean
+.PHONY: all setup cosim layout test check system runtimes crossings macro plots drift clean
 
 all: cosim layout
 
@@ -106,6 +106,42 @@ crossings: all
 	    echo; echo "Figures printed at each corner:"; echo; echo '```'; \
 	    grep "^$$bench " build/crossings/$$bench.log | fold -w 78 -s; \
 	    echo '```'; echo; } >> doc/crossings.md; \
+	done
+
+# ============================================================================
+# Extracted macro, outside CI
+# ============================================================================
+
+# The upconvert bench at the four corners and the crossings, and the system
+# bench at tt, on the extracted macro, collected in doc/macro_runs.md. The
+# system bench probes nodes inside the mixer and the sense, which the flat
+# extraction names xmixer_tail, xsense_xp and so on, so it runs from a copy
+# with those names and its includes moved to the copy's folder.
+MACRO_CONFIG  := crossings/macro.toml
+MACRO_CORNERS := tt,ss_cold,ss_hot,ff_cold,$(CROSS_CORNERS)
+
+macro: all
+	rm -rf build/macro
+	mkdir -p build/macro
+	sed -e 's#^\.include package\.spice#.include ../../benches/package.spice#' \
+	    -e 's#^\.include \.\./circuits/#.include ../../circuits/#' \
+	    -e 's/xdut\.x\(mixer\|sense\)\./xdut.x\1_/g' benches/system.sp > build/macro/system.sp
+	{ echo "# Extracted macro runs"; echo; \
+	  echo "Written by make macro on $$(date +%F), with the macro caeltone extracted"; \
+	  echo "from its layout, wiring between blocks included, and nominal devices."; \
+	  echo; } > doc/macro_runs.md
+	for run in "upconvert $(MACRO_CORNERS)" "system tt"; do \
+	  set -- $$run; \
+	  signoff sim $(MACRO_CONFIG) $$1 --corner $$2 --samples 0 \
+	    --out build/macro/$$1 > build/macro/$$1.log 2>&1; \
+	  status=$$?; \
+	  { echo "## $$1"; echo; \
+	    echo "signoff sim $(MACRO_CONFIG) $$1 --corner $$2 --samples 0, exit status $$status."; echo; \
+	    cat build/macro/$$1/spec/table.md 2>/dev/null \
+	      || echo "No table was written. The log is build/macro/$$1.log."; \
+	    echo; echo "Figures printed at each corner:"; echo; echo '```'; \
+	    grep "^$$1 " build/macro/$$1.log | fold -w 78 -s; \
+	    echo '```'; echo; } >> doc/macro_runs.md; \
 	done
 
 # ============================================================================
