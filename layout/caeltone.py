@@ -53,6 +53,7 @@ LO_Y       = (101.0, 102.0)     # metal2 under the vss strap
 LO_X       = (-42.5, -41.5)     # metal3 up to the sense
 LO_SENSE   = (163.4, 163.8)
 LO_DIP     = (-38.0, -25.9)     # metal2 under the vss shield at the outp run
+LO_STUB    = 25.0               # open end across the sense, short of the sense_en riser
 
 # supplies
 RING       = (-0.9, -1.5, 26.74, -0.9)   # dac substrate ring, lower side
@@ -241,6 +242,12 @@ def local_oscillator(top, mix, sensor):
     box(top, "m2", switch[0], switch[1], switch[2], LO_SENSE[1])
     via_stack(top, (-0.2, LO_SENSE[0], 0.2, LO_SENSE[1]), "m2", "m3")
     box(top, "m3", LO_DIP[1], LO_SENSE[0], 0.2, LO_SENSE[1])
+
+    # The line across the west half of the sense is mirrored by an open stub
+    # across the east half. With the west half alone under lo, the n side's
+    # filter and switch input took more lo than the p side, and the sense
+    # path's own lo mixing moved the calibration six codes off the null.
+    box(top, "m3", -0.2, LO_SENSE[0], LO_STUB, LO_SENSE[1])
     box(top, "m3", LO_X[0], LO_SENSE[0], LO_DIP[0] + 0.4, LO_SENSE[1])
     box(top, "m3", LO_X[0], LO_Y[0], LO_X[1], LO_SENSE[1])
     via_stack(top, (LO_X[0], LO_Y[0], LO_X[1], LO_Y[1]), "m2", "m3")
