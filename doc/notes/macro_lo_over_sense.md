@@ -2,7 +2,8 @@
 
 The system bench at tt on the first extracted macro (`make macro`,
 2026-12-24) calibrated to code 26 and left -22.5 dBc of feedthrough, against
-code 32 and -52.3 dBc with the blocks alone. Before calibration the
+code 32 and -52.7 dBc with the blocks alone (`signoff sim
+signoff/caeltone.toml system --corner tt`, the same day). Before calibration the
 feedthrough at mid-code was -54.6 dBc, so the antenna saw no offset that the
 blocks alone did not, and the sense path saw one of about six codes.
 
@@ -26,3 +27,6 @@ open stub across the east half, a mirror of its run across the west half,
 ending short of the sense_en riser. The extraction then gives 0.147 and
 0.146 fF to the two filter nodes, and 0.223 and 0.198 fF to the switch
 inputs.
+The system bench at tt on the macro then calibrated to code 33 with
+-38.2 dBc after calibration and -59.6 dBc before it. The remaining code
+against the blocks alone is not traced.
