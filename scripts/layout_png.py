@@ -34,7 +34,7 @@ def render(cell, gds_dir=Path("build/gds"), out_dir=Path("doc")):
 
 
 def main(argv):
-    cells = argv[1:] or ["mixer", "dac", "sense", "comparator", "bias", "preamp"]
+    cells = argv[1:] or ["mixer", "dac", "sense", "comparator", "bias", "preamp", "caeltone"]
     for cell in cells:
         print(render(cell))
     return 0
