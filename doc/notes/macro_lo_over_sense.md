@@ -27,6 +27,7 @@ open stub across the east half, a mirror of its run across the west half,
 ending short of the sense_en riser. The extraction then gives 0.147 and
 0.146 fF to the two filter nodes, and 0.223 and 0.198 fF to the switch
 inputs.
+
 The system bench at tt on the macro then calibrated to code 33 with
 -38.2 dBc after calibration and -59.6 dBc before it. The remaining code
 against the blocks alone is not traced.
