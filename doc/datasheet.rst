@@ -47,7 +47,7 @@ search in SystemVerilog.
    * - bias
      - replica of one pair device over a 1/32 tail-switch copy with the
        DAC's mid-code drop, vcm decoupling, native-follower nb buffer
-     - schematic
+     - drawn, extracted
    * - dac
      - res_high_po gate resistors, 95 binary current units in a
        common-centroid array, 32-unit reference on gn
@@ -58,7 +58,7 @@ search in SystemVerilog.
      - drawn, extracted
    * - preamp
      - single-stage PMOS amplifier with input offset storage
-     - schematic
+     - drawn, extracted
    * - comparator
      - StrongARM latch (PMOS pair AABBBBAA with end dummies) and SR latch
      - drawn, extracted
@@ -66,6 +66,9 @@ search in SystemVerilog.
      - successive-approximation search, two-flop reset synchroniser,
        recalibration on request and restore of a stored code
      - RTL, synthesised and routed on sky130_fd_sc_hd
+   * - caeltone
+     - the analog macro, the six blocks above joined by straight wires
+     - drawn, extracted, LEF
 
 2. Pins
 -------
@@ -186,8 +189,7 @@ over the differential baseband amplitude at the pair gates.
 
 The specification's rows give the following worst figures over the
 corners, from the CI run named in section 5. The source says whether a
-figure comes from transistors (mixer, dac, sense and comparator extracted)
-or from the model.
+figure comes from transistors (every block extracted) or from the model.
 
 .. list-table::
    :header-rows: 1
@@ -200,27 +202,27 @@ or from the model.
      - Source
    * - Conversion gain, system bench at tt
      - >= -12 dB
-     - -7.58 dB
+     - -7.57 dB
      - tt
      - transistors, system bench
    * - Conversion gain, system bench
      - >= -12 dB
-     - -8.87 dB (-4.40 dB at ff_cold)
+     - -8.82 dB (-4.50 dB at ff_cold)
      - ss_hot
      - transistors, system bench
    * - Conversion gain, tone at mid-code
      - >= -12 dB
-     - -8.95 dB (-4.45 dB at ff_cold)
+     - -8.90 dB (-4.56 dB at ff_cold)
      - ss_hot
      - transistors, upconvert bench
    * - LO feedthrough after calibration, 16 runs
      - <= -25 dBc
-     - -35.4 dBc
-     - ss_cold sample 2
+     - -31.7 dBc
+     - ss_hot sample 1
      - transistors, system bench
    * - LO feedthrough before calibration (printed)
      - none
-     - -27.2 dBc
+     - -28.1 dBc
      - ff_cold sample 2
      - transistors, system bench
    * - Calibration time from reset release
@@ -230,7 +232,7 @@ or from the model.
      - transistors, system bench
    * - LO+3fbb at 5.5 GHz
      - <= -30 dBc
-     - -43.0 dBc
+     - -42.9 dBc
      - ff_cold
      - transistors, upconvert bench
    * - Supply current after calibration
@@ -240,7 +242,7 @@ or from the model.
      - transistors, system bench
    * - Peak output PSD, 500 Mb/s PRBS
      - <= -41 dBm/MHz
-     - -42.09 dBm/MHz
+     - -42.22 dBm/MHz
      - ff_cold
      - model
    * - Model against transistors, conversion gain
@@ -250,7 +252,7 @@ or from the model.
      - model and transistors
    * - Preamplifier phase margin while auto-zeroing
      - >= 60 deg
-     - 107.2 deg
+     - 110.3 deg
      - ss_hot
      - transistors, preamp_loop bench
    * - Logic bench failures, cases
@@ -265,13 +267,13 @@ or from the model.
      - Icarus
    * - Routing violations, slack at slow and fast
      - 0, >= 0 ns
-     - 0, setup 12.26 and 15.05 ns, hold 0.226 and 0.101 ns
+     - 0, setup 12.62 and 15.11 ns, hold 0.241 and 0.103 ns
      - flow corners
      - OpenROAD, OpenSTA
    * - Feedthrough after a recalibration, 12 mV offset (own row)
      - <= -35 dBc
-     - -45.6 dBc
-     - ss_cold
+     - -43.0 dBc
+     - ff_cold
      - transistors, recal bench
    * - Recalibration time from the request edge (own row)
      - <= 52 cycles
@@ -280,26 +282,26 @@ or from the model.
      - transistors, recal bench
    * - Sense path wake from sense_en (own row)
      - <= 100 ns
-     - 90.8 ns
-     - ss_cold
+     - 91.6 ns
+     - ss_hot
      - transistors, startup bench
 
 The stretch rows are feedthrough after calibration at most -35 dBc, which
-all 12 mismatch samples meet (-35.4 dBc at worst, section 6), and
-conversion gain at least -8 dB, which tt meets (-7.58 dB) and ss_hot
-misses (-8.87 dB in the system bench, -8.95 dB in the upconvert bench).
-Every figure in this section is from the CI run of commit d1fbb8e on
-2026-12-23, which ran alone on a clean clone.
+11 of the 12 mismatch samples meet and ss_hot sample 1 misses (-31.7 dBc),
+and conversion gain at least -8 dB, which tt meets (-7.57 dB) and ss_hot
+misses (-8.82 dB in the system bench, -8.90 dB in the upconvert bench).
+Every figure in this section is from the CI run of commit 4fd9f46 on
+2026-12-24, which ran alone on a clean clone.
 
 5. Results at every corner
 --------------------------
 
 The tables below give every row of every configuration at every corner,
-with the limit and the status that ``signoff run`` printed. mixer, dac,
-sense and comparator are simulated from their extracted layouts
-(capacitance only) in every configuration, and bias and preamp from their
-schematics with estimated wire loads. Figures of the model rows come from the model, and
-all others from transistors.
+with the limit and the status that ``signoff run`` printed. Every block
+is simulated from its extracted layout (capacitance only) in every
+configuration that lists its layout, and the kit's standard cells of the
+testbenches from their schematics. Figures of the model rows come from the
+model, and all others from transistors.
 
 .. include:: results.rst
 
@@ -337,14 +339,16 @@ The search decides the following at each corner in the CI run named in
 section 5. Calibration takes 45 cycles from reset release in every run,
 nominal and mismatch samples alike, against at most 48. With nominal
 devices the pair has no offset, so the search ends at mid-code and the
-feedthrough is the circuit's own (-50.6 dBc at ss_hot to -55.8 dBc at
+feedthrough is the circuit's own (-50.6 dBc at ss_hot to -55.9 dBc at
 ff_cold). The mismatch samples (three a corner, fixed seeds) start from
--27.2 to -37.3 dBc before calibration and end at -35.4 dBc or lower
+-28.1 to -43.6 dBc before calibration and end at -31.7 dBc or lower
 after it, against at most -25 dBc (row lo_feedthrough) and -35 dBc
-(stretch). The margin to the stretch row is small and depends on the
-draws. The CI run of 07e006f, with the same pair and DAC draws but the
-comparator from its schematic, ended ss_hot samples 1 and 2 one code
-further from the null (-34.1 and -31.2 dBc). The last decisions are taken
+(stretch). ss_hot sample 1 misses the stretch row. Its search ends at
+mid-code, where the feedthrough reads -31.6 dBc before calibration, so
+the sense path's null there lies about one LSB from the antenna's. With
+bias and preamp drawn, their extractions changed the draws of every
+sample against the CI run of d1fbb8e, whose worst sample read -35.4 dBc.
+The last decisions are taken
 on a fraction of an LSB, so the comparator's residual offset moves the
 final code by one LSB from draw to draw. A scratch sense testbench that
 compares the code where the sense output crosses zero with the code that
@@ -398,7 +402,7 @@ the next release starts a power-up search or a restore.
 The recal bench restores mid-code (32) through load against a 12 mV offset
 in series with bbp, measures the feedthrough with the code held, requests a
 recalibration and measures again, with nominal devices (CI run of commit
-d1fbb8e). The feedthrough is relative to the 4.5 GHz sideband.
+4fd9f46). The feedthrough is relative to the 4.5 GHz sideband.
 
 .. list-table::
    :header-rows: 1
@@ -410,33 +414,33 @@ d1fbb8e). The feedthrough is relative to the 4.5 GHz sideband.
      - ss_hot
      - ff_cold
    * - Feedthrough with code 32 held (dBc)
-     - -13.5
+     - -13.4
      - -13.6
-     - -13.8
-     - -12.8
+     - -13.7
+     - -12.9
    * - Code after recalibration
      - 50
+     - 50
+     - 50
      - 51
-     - 50
-     - 50
    * - Feedthrough after recalibration (dBc)
      - -48.4
-     - -45.6
-     - -47.4
-     - -50.6
+     - -48.7
+     - -43.3
+     - -43.0
    * - Cycles from the request edge to done
      - 51
      - 51
      - 51
      - 51
 
-The recal_feedthrough row holds with 10.6 dB of margin (ss_cold, where
-the search ends one code above the others). In the CI run of 07e006f,
-with the comparator from its schematic, ss_hot ended on code 49 at
--41.3 dBc.
+The recal_feedthrough row holds with 8.0 dB of margin (ff_cold, where
+the search ends one code above the others). In the CI run of d1fbb8e,
+with bias and preamp from their schematics, ss_cold ended on code 51 at
+-45.6 dBc.
 
 The drift run (``make drift``, 2026-12-23, recorded in ``doc/drift.md``,
-made before the comparator was drawn) calibrates at 27 C with each corner's process and supply against the same
+made before the comparator, bias and preamp were drawn) calibrates at 27 C with each corner's process and supply against the same
 12 mV offset, then restores that code at the corner's own temperature,
 holds it and recalibrates. The power-up search finds code 50 at 27 C at
 every corner. Held at the corner's temperature, code 50 leaves -48.4 dBc
@@ -476,57 +480,57 @@ in section 5).
      - ss_hot
      - ff_cold
    * - nb, 1 mV
-     - 27.0
-     - 27.5
-     - 25.8
-     - 20.0
+     - 28.5
+     - 23.0
+     - 32.5
+     - 21.8
    * - vcm, 1 mV
-     - 36.0
-     - 46.8
-     - 40.8
-     - 26.5
+     - 40.5
+     - 54.5
+     - 48.3
+     - 29.8
    * - Sense reference vref, 1 mV
-     - 52.3
-     - 63.3
-     - 71.3
-     - 38.3
+     - 53.3
+     - 64.5
+     - 72.5
+     - 39.3
    * - Gate difference at code 48, a quarter LSB
-     - 26.5
-     - 41.5
-     - 45.0
-     - 23.8
-   * - Sense output at code 48, 0.12 mV
+     - 28.8
      - 44.5
-     - 39.0
-     - 67.0
-     - 26.5
+     - 47.3
+     - 26.3
+   * - Sense output at code 48, 0.12 mV
+     - 50.0
+     - 55.8
+     - 72.8
+     - 34.8
    * - Preamplifier output common mode, 5 mV
-     - 68.4
-     - 61.8
-     - 86.4
-     - 55.1
+     - 72.0
+     - 64.9
+     - 90.7
+     - 58.1
    * - Sense path wake from sense_en rising, supply up (against 100 ns)
-     - 67.2
-     - 90.8
-     - 90.6
-     - 51.7
+     - 67.4
+     - 82.0
+     - 91.6
+     - 49.7
 
-The nb buffer loop and the replica loop that sets vcm have at least 67.6 deg
-and 72.7 deg of phase margin, both at ff_cold.
+The nb buffer loop and the replica loop that sets vcm have at least 69.0 deg
+and 75.0 deg of phase margin, both at ff_cold.
 
 8. Supply current
 -----------------
 
 The supply current after calibration, LO source excluded, is 1.45 mA at tt
-against at most 3 mA, of which the pair draws 1.16 mA. It reads 1.32 mA at
-ss_cold, 1.53 mA at ss_hot and 1.49 mA at ff_cold, because the replica's
+against at most 3 mA, of which the pair draws 1.16 mA. It reads 1.34 mA at
+ss_cold, 1.55 mA at ss_hot and 1.47 mA at ff_cold, because the replica's
 switch copy raises the pair's drive where the tail switch is weak. The
 preamplifier and comparator draw no current after calibration, and the
 sense path draws only the 5 uA of the divider that holds vref while off.
 
 The devices see the following peak voltages after calibration, with the
 tone running and the sense path off (system bench, 1020 to 1040 ns, CI run
-of commit d1fbb8e). The 1.8 V devices are specified for supplies up to
+of commit 4fd9f46). The 1.8 V devices are specified for supplies up to
 1.98 V, which is the figure they are held against.
 
 .. list-table::
@@ -542,20 +546,20 @@ of commit d1fbb8e). The 1.8 V devices are specified for supplies up to
      - 1.90
      - 1.73
      - 1.70
-     - 2.13
+     - 2.12
    * - Tail switch M3, drain to source
      - 0.24
      - 0.22
      - 0.28
-     - 0.23
+     - 0.22
    * - Sense switches, gate to drain or source
      - 1.33
      - 1.22
      - 1.21
      - 1.47
 
-The pair exceeds 1.98 V at ff_cold by 0.15 V, because its drains swing
-about the supply (section 13). While the sense path is off, both legs of
+The pair exceeds 1.98 V at ff_cold by 0.14 V, because its drains swing
+about the supply (section 14). While the sense path is off, both legs of
 the vref divider are cut and a 360 kohm divider of the same ratio holds
 vref near 0.5 V, so the sense switches stay within the supply; before,
 vref rose to the supply with the drain swing on top (about 2.11 V against
@@ -592,39 +596,39 @@ run that the same bench makes (model bench in the CI run named in section
      - ff_cold
    * - PSD peak, model (dBm/MHz)
      - -45.49
-     - -44.96
-     - -46.84
-     - -42.09
+     - -44.87
+     - -46.79
+     - -42.22
    * - Conversion gain, model (dB)
      - -7.61
-     - -7.14
-     - -8.91
-     - -4.41
+     - -7.06
+     - -8.86
+     - -4.51
    * - Conversion gain, transistors (dB)
      - -7.63
-     - -7.09
-     - -8.95
-     - -4.45
+     - -7.01
+     - -8.90
+     - -4.56
    * - LO+3fbb, model (dBc)
      - -48.1
-     - -46.5
+     - -46.6
      - -52.2
-     - -43.6
+     - -43.4
    * - LO+3fbb, transistors (dBc)
      - -48.5
-     - -47.1
-     - -53.1
-     - -43.0
+     - -47.2
+     - -53.2
+     - -42.9
    * - Feedthrough from the DAC residual, model (dBc)
      - -38.6
-     - -38.5
-     - -38.1
-     - -38.2
+     - -38.4
+     - -38.0
+     - -38.4
    * - Worst residual after the search (mV)
      - 0.68
-     - 0.70
-     - 0.75
-     - 0.66
+     - 0.71
+     - 0.76
+     - 0.65
    * - On-chip capacitance a drain (fF)
      - 108
      - 113
@@ -638,10 +642,11 @@ run that the same bench makes (model bench in the CI run named in section
 
 The peak lies in the 1 MHz bin of the carrier at every corner, where the
 bitstream's continuum is highest and the residual's line adds to it. The
-margin at ff_cold is 0.9 dB. A residual offset of about 2.1 mV after
-calibration (about -29 dBc of feedthrough at ff_cold) would use it up, so
-the PSD row holds for the residuals that the mismatch samples of the system
-bench leave (section 4). At the crossing of ff, 1.98 V, -40 C with passives
+margin at ff_cold is 1.2 dB. With 0.9 dB of margin, in the CI run of
+d1fbb8e, a residual offset of about 2.1 mV after calibration (about
+-29 dBc of feedthrough at ff_cold) would have used it up, so the PSD row
+holds for the residuals that the mismatch samples of the system bench
+leave (section 4). At the crossing of ff, 1.98 V, -40 C with passives
 high, the model reads -41.78 dBm/MHz with the transistors' gain at
 -4.16 dB (recorded in the crossing runs).
 
@@ -742,13 +747,14 @@ not depend on the corner of the analog blocks.
        slot of a search, with recal, load and code_in at 0, 1 and unknown
    * - Routing violations
      - 0
-     - OpenROAD flow, 1491 um2 of standard cells placed in a 60 by 60 um
-       core
+     - OpenROAD flow, 1687 um2 of standard cells (the flow's last area
+       report) placed in a 60 by 60 um core, pins on the north and south
+       edges
    * - Setup and hold slack, slow
-     - 12.26 ns, 0.226 ns
+     - 12.62 ns, 0.241 ns
      - ss_n40C_1v60 with maximum RC, 5% derate
    * - Setup and hold slack, fast
-     - 15.05 ns, 0.101 ns
+     - 15.11 ns, 0.103 ns
      - ff_n40C_1v95 with minimum RC, 5% derate
 
 No Liberty of the cell library is characterised at 125 C or at 1.62 V, so
@@ -758,17 +764,19 @@ the one at 100 C for these cells, and the fast corner takes 1.95 V at -40 C.
 12. Layout
 ----------
 
-mixer, dac, sense and comparator are drawn by one klayout.db script
-(``make layout``) over shared primitives, among them one res_high_po strip
-for every block, and are clean in Magic DRC and the kit's KLayout deck, and
-match their schematics in netgen LVS. The pictures are made by
-``python3 scripts/layout_png.py`` from the built GDS.
+Every block is drawn by one klayout.db script (``make layout``) over shared
+primitives, among them one res_high_po strip for every block, and is clean
+in Magic DRC and the kit's KLayout deck, and matches its schematic in
+netgen LVS. bias and preamp are drawn as a core cell, whose loop breaks are
+pins for the loop testbenches, and a cell that closes them with short
+straps. The pictures are made by ``python3 scripts/layout_png.py`` from the
+built GDS.
 
 The drawn blocks give the following figures in their own configurations
-(``signoff run`` on ``signoff/mixer.toml``, ``dac.toml``, ``sense.toml``
-and ``comparator.toml``
-in the CI run named in section 5). Extracted wiring is the capacitance that
-the extraction adds, over every net of the cell.
+(``signoff run`` on ``signoff/mixer.toml``, ``dac.toml``, ``sense.toml``,
+``comparator.toml``, ``bias.toml`` and ``preamp.toml`` in the CI run named
+in section 5). Extracted wiring is the capacitance that the extraction
+adds, over every net of the cell.
 
 .. list-table::
    :header-rows: 1
@@ -783,6 +791,13 @@ the extraction adds, over every net of the cell.
      - 239
      - pair ABBA ABBA with end dummies, tail switch of 16 fingers beside
        it, coupling MIMs above and below
+   * - bias
+     - 7210
+     - 471
+     - the three L = 4 mirrors on one finger grid with the reference in
+       the middle, the replica pair copy as one island of the mixer's
+       pair with its dummies, the dac's own unit at its pitch for the
+       gate-path copies, the ten gate-resistor copies in one array
    * - dac
      - 4551
      - 492
@@ -794,26 +809,187 @@ the extraction adds, over every net of the cell.
      - coupling and filter MIMs in cross-quad, the two switch stacks
        mirrored side by side, the 24-strip hold divider in a row below
        the MIMs
+   * - preamp
+     - 6205
+     - 308
+     - input pair of eight 4.5/0.5 fingers a side in ABBAABBA order with
+       dummies, storage MIMs in quarters stacked ABBABAAB, loads
+       interdigitated, the two halves mirrored about the axis
    * - comparator
      - 532
      - 93
      - input pair of eight 6/0.75 fingers in AABBBBAA order with a dummy
        at each end, the two latch halves mirrored about the axis
 
+Each own row of those configurations is met at every corner (section 5).
+The bias start-up row, with the dac and the preamp drawn on nb, reads
+54.9 ns at worst (ss_cold), and the preamp's phase margin while
+auto-zeroing 110.3 deg at worst (ss_hot).
+
 .. image:: layout_mixer.png
+
+.. image:: layout_bias.png
 
 .. image:: layout_dac.png
 
 .. image:: layout_sense.png
 
+.. image:: layout_preamp.png
+
 .. image:: layout_comparator.png
 
-13. Open items
+12.1 Analog macro
+~~~~~~~~~~~~~~~~~
+
+The same script assembles the analog macro ``caeltone`` (221 by 224 um)
+from the six drawn blocks, joined by straight wires. The mixer, the dac and
+the sense lie on one axis, so the drain pair (outp, outn) from the mixer to
+the sense and on to the output pins, and the gate pair (gp, gn) from the
+dac to the mixer pair, are each drawn once and mirrored. Two 6 um metal4
+trunks carry vdd and vss, and the mixer's tail current leaves over its
+whole vss bar. The LEF (``build/lef/caeltone.lef``, written by the script)
+gives every pin and covers the rest of li1 to met4 as obstruction.
+
+The macro's pins face its edges as the following table gives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 40 44
+
+   * - Edge
+     - Pins
+     - Layer
+   * - north
+     - outp, outn, 56 um apart, for the bond pads
+     - met4
+   * - west
+     - lo, bbp, bbn
+     - met2 (lo), met4
+   * - south
+     - d5 to d0, sense_en, az, strobe, cmp, iref, vcm, vdd, vss
+     - met2, met4 (vdd, vss)
+
+The extraction of the macro adds 2086 fF of wiring, about 320 fF more than
+the blocks alone. On the fast nets it gives the following loads, against
+the mixer alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Net
+     - Macro (fF)
+     - Mixer alone (fF)
+   * - outp, outn
+     - 48.8, 48.5
+     - 30.4, 30.4
+   * - gp, gn
+     - 100.2, 93.8
+     - 81.4, 81.2
+   * - lo
+     - 28.3
+     - 5.7
+
+gp carries 6 fF more than gn through the dac's own slice wiring. Coupling
+from lo reads 0.07 fF to outp and 0.18 fF to gp.
+
+The conversion gain on the extracted macro, from ``signoff/macro.toml`` in
+the CI run named in section 5 and from ``make macro`` on 2026-12-24 at the
+crossings (``doc/macro_runs.md``), is given below beside the blocks alone
+(``signoff/caeltone.toml`` in the same CI run, and ``make crossings`` on
+2026-12-23 at the crossings, with bias and preamp from their schematics
+then).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Corner
+     - Macro (dB)
+     - Blocks alone (dB)
+   * - tt
+     - -7.58
+     - -7.63
+   * - ss_cold
+     - -7.00
+     - -7.01
+   * - ss_hot
+     - -8.88
+     - -8.90
+   * - ff_cold
+     - -4.52
+     - -4.56
+   * - ff, 1.62 V, 125 C, passives low
+     - -8.83
+     - -8.87
+   * - ss, 1.62 V, -40 C, passives low
+     - -7.40
+     - -7.49
+   * - ff, 1.98 V, -40 C, passives high
+     - -4.25
+     - -4.16
+   * - tt, 1.8 V, 125 C
+     - -9.11
+     - -9.17
+
+The system bench at tt on the extracted macro (``make macro`` on
+2026-12-24) calibrates in 45 cycles to code 33, one code above the blocks
+alone (code 32), and leaves -38.2 dBc of feedthrough after calibration
+against -52.7 dBc with the blocks alone, with -59.6 dBc at mid-code
+before it. The gain there is -7.58 dB and the supply current 1.45 mA. The
+first cut of the macro ended at code 26 with -22.5 dBc, because its lo line
+crossed one half of the sense, which then mixed that lo with its own; the
+note on lo across the sense gives the runs that found it and the mend.
+
+.. image:: layout_caeltone.png
+
+13. Integration
+---------------
+
+The search is a separate macro, routed by the OpenROAD flow (70 by 70 um on
+sky130_fd_sc_hd). The flow bench writes its routed GDS and its LEF abstract
+to ``build/search/``, beside the analog macro's ``build/gds/caeltone.gds``
+and ``build/lef/caeltone.lef``. The search is placed south of the analog
+macro, with its code, phase and cmp pins on its north edge and the host's
+pins (clk, rst_n, recal, load, code_in, done) on its south edge. The
+integrator joins the two as the following table gives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Search
+     - Analog macro
+     - Care
+   * - d[5:0]
+     - d5 to d0
+     - change only at slot edges, then hold the code
+   * - sense_en, az
+     - sense_en, az
+     - change only at slot edges
+   * - strobe
+     - strobe
+     - times each decision, kept clear of lo
+   * - cmp
+     - cmp
+     - carries each decision back, kept clear of lo
+   * - VDD, VSS
+     - vdd, vss
+     - one supply, with the analog vss trunk carrying the pair's 1.2 mA
+
+The wires that matter lie inside the analog macro and are drawn there: the
+4 GHz drain pair, the gate pair and lo. Outside it, outp and outn must reach
+their bond pads by equal lengths, because the antenna sees their
+difference, and lo must be driven from 50 ohm at the west edge. The
+baseband driver must centre bbp and bbn on vcm.
+
+14. Open items
 --------------
 
 Every binding row of the specification is met at every corner in the CI
-run of commit d1fbb8e. The following stand open, and ``signoff/pending``
-holds the CI time, the gain window and the PSD margin.
+run of commit 4fd9f46. The following stand open, and ``signoff/pending``
+holds the CI time, the gain window, the PSD margin and the feedthrough
+stretch.
 
 .. list-table::
    :header-rows: 1
@@ -822,36 +998,49 @@ holds the CI time, the gain window and the PSD margin.
    * - Item
      - State
    * - CI time
-     - The whole check took 2320 s on 8 cores in the CI run of commit
-       d1fbb8e, which ran alone on a clean clone, against an aim of 30
-       minutes (3516 s in the CI run of 07e006f). With KLU and the
-       default truncation tolerance the 16 system runs take 375 to 476 s
-       each and the four recal runs 450 to 482 s.
+     - The whole check took 3914 s on 8 cores in the CI run of commit
+       4fd9f46, which ran alone on a clean clone, against an aim of 30
+       minutes (2240 s in the CI run of 2e7e9d3, with bias and preamp from
+       their schematics). The extracted bias and preamp carry every finger
+       and strip as a device of its own, and the 16 system runs now take
+       643 to 918 s each and the four recal runs 826 to 890 s.
    * - Gain window
-     - Conversion gain spans -8.95 dB (ss_hot) to -4.45 dB (ff_cold) over
-       the corners and -9.17 to -4.16 dB over the crossings, against a
+     - Conversion gain spans -8.90 dB (ss_hot) to -4.56 dB (ff_cold) over
+       the corners and -9.17 to -4.16 dB over the crossings (-9.11 to
+       -4.25 dB on the extracted macro), against a
        window of -8 to -5.3 dB. At equal current, process, supply,
        passives and the difference between benches take 2.6 to 2.8 dB of
        the 2.7 dB window, so the replica bias would need a process-sensing
        term. Eight attempts are recorded in the note on the gain window
        budget, and the bias is unchanged.
    * - Stretch gain
-     - Conversion gain at ss_hot is -8.87 dB in the system bench against
+     - Conversion gain at ss_hot is -8.82 dB in the system bench against
        the -8 dB stretch row, which gates nothing.
    * - PSD margin
-     - The PSD row holds with 0.9 dB at ff_cold (0.8 dB at the crossing of
-       ff, 1.98 V, -40 C with passives high), short of the 2 dB aimed for.
+     - The PSD row holds with 1.2 dB at ff_cold (0.8 dB at the crossing of
+       ff, 1.98 V, -40 C with passives high, from the crossing runs with
+       bias and preamp on their schematics), short of the 2 dB aimed for.
    * - Feedthrough stretch
-     - Met in every sample of the CI run (-35.4 dBc at worst), with a
-       margin that depends on the draws. The sense path puts up to about
+     - Missed in ss_hot sample 1 (-31.7 dBc) and met in the other 11
+       samples of the CI run. The margin depends on the draws, which the
+       extracted bias and preamp changed. The sense path puts up to about
        one LSB between its null and the antenna's (section 6). Chopping the
        sense inputs is not built.
-   * - Blocks from schematics
-     - bias and preamp are simulated from their schematics with estimated
-       wire loads. They are not drawn yet, and no macro or LEF joins the
-       drawn blocks.
+   * - Feedthrough on the macro
+     - The system bench at tt on the extracted macro ends one code off the
+       blocks alone, at -38.2 dBc against the -25 dBc row. The remaining
+       code is not traced, and the macro's system bench is run at tt only,
+       outside CI.
+   * - Sense outputs in the macro
+     - The sense outputs (sp, sn) run about 150 and 210 um to the preamp
+       in the macro, on filtered nodes that no row judges apart from the
+       calibration itself.
+   * - Storage plates
+     - The pair gates sit on the bottom plates of the preamp's storage
+       MIMs, which the extraction loads with about 76 fF each against
+       about 58 fF on the plates. Turning the MIMs over is not tried.
    * - Drain voltage
-     - The pair's peak drain-source voltage is 1.90 V at tt and 2.13 V at
+     - The pair's peak drain-source voltage is 1.90 V at tt and 2.12 V at
        ff_cold, above 1.98 V at ff_cold. No row judges it.
    * - Model noise
      - The noise is an estimate from .noise with the tail held on.

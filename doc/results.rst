@@ -1,7 +1,7 @@
 .. Written by scripts/results_table.py from the values and tables of
-.. the CI run of commit d1fbb8e on 2026-12-23. Regenerate it, never edit it.
+.. the CI run of commit 4fd9f46 on 2026-12-24. Regenerate it, never edit it.
 
-Configuration ``caeltone`` (the CI run of commit d1fbb8e on 2026-12-23). A dash marks a corner where the row is not run,
+Configuration ``caeltone`` (the CI run of commit 4fd9f46 on 2026-12-24). A dash marks a corner where the row is not run,
 and a figure over several runs is the worst of the mismatch samples.
 
 .. list-table::
@@ -19,7 +19,7 @@ and a figure over several runs is the worst of the mismatch samples.
    * - Whole circuit calibrates, then upconverts (typical) (``main_typical``)
      - >= -12
      - dB
-     - -7.577
+     - -7.57
      - -
      - -
      - -
@@ -27,26 +27,26 @@ and a figure over several runs is the worst of the mismatch samples.
    * - Whole circuit calibrates, then upconverts (``main``)
      - >= -12
      - dB
-     - -7.577
-     - -7.07
-     - -8.874
-     - -4.396
+     - -7.57
+     - -6.988
+     - -8.818
+     - -4.502
      - met on the schematic
    * - Conversion gain to the 4.5 GHz sideband (``conversion_gain``)
      - >= -12
      - dB
-     - -7.63
-     - -7.088
-     - -8.949
-     - -4.449
+     - -7.631
+     - -7.008
+     - -8.903
+     - -4.555
      - met on the schematic
    * - LO feedthrough after calibration, re 4.5 GHz sideband (``lo_feedthrough``)
      - <= -25
      - dBc
-     - -39.61 (3 runs)
+     - -36.06 (3 runs)
      - -35.44 (3 runs)
-     - -35.55 (3 runs)
-     - -40.54 (3 runs)
+     - -31.75 (3 runs)
+     - -44.52 (3 runs)
      - met on the schematic
    * - Calibration time from reset release (``calibration_cycles``)
      - <= 48
@@ -60,14 +60,14 @@ and a figure over several runs is the worst of the mismatch samples.
      - <= -30
      - dBc
      - -48.47
-     - -47.06
-     - -53.14
-     - -43
+     - -47.18
+     - -53.21
+     - -42.87
      - met on the schematic
    * - Supply current after calibration, LO source excluded (``supply_current``)
      - <= 3
      - mA
-     - 1.446
+     - 1.447
      - -
      - -
      - -
@@ -76,26 +76,26 @@ and a figure over several runs is the worst of the mismatch samples.
      - <= -41
      - dBm/MHz
      - -45.49
-     - -44.96
-     - -46.84
-     - -42.09
+     - -44.87
+     - -46.79
+     - -42.22
      - met on the schematic
    * - Model against transistors, conversion gain at the same corner (``model_agreement``)
      - <= 1
      - dB
-     - 0.02296
-     - 0.04838
-     - 0.04059
-     - 0.04342
+     - 0.02301
+     - 0.04901
+     - 0.04033
+     - 0.04484
      - met on the schematic
    * - Preamplifier phase margin while auto-zeroing (``preamp_stability``)
      - >= 60
      - deg
-     - 124.5
-     - 109.7
-     - 107.2
+     - 124
      - 113.7
-     - met on the schematic
+     - 110.3
+     - 112.1
+     - met
    * - Self-checking bench of the search around the model (``logic_bench``)
      - <= 0
      - cases
@@ -131,7 +131,7 @@ and a figure over several runs is the worst of the mismatch samples.
    * - Setup slack at the slow corner, 5% derate (``setup_slack_slow``)
      - >= 0
      - ns
-     - 12.26
+     - 12.62
      - -
      - -
      - -
@@ -139,7 +139,7 @@ and a figure over several runs is the worst of the mismatch samples.
    * - Hold slack at the slow corner, 5% derate (``hold_slack_slow``)
      - >= 0
      - ns
-     - 0.2264
+     - 0.2414
      - -
      - -
      - -
@@ -147,7 +147,7 @@ and a figure over several runs is the worst of the mismatch samples.
    * - Setup slack at the fast corner, 5% derate (``setup_slack_fast``)
      - >= 0
      - ns
-     - 15.05
+     - 15.11
      - -
      - -
      - -
@@ -155,7 +155,7 @@ and a figure over several runs is the worst of the mismatch samples.
    * - Hold slack at the fast corner, 5% derate (``hold_slack_fast``)
      - >= 0
      - ns
-     - 0.1011
+     - 0.1031
      - -
      - -
      - -
@@ -163,34 +163,34 @@ and a figure over several runs is the worst of the mismatch samples.
    * - LO feedthrough before calibration (printed beside the row lo_feedthrough) (``lo_feedthrough_precal``)
      - printed (stretch)
      - dBc
-     - -27.92 (3 runs)
-     - -27.97 (3 runs)
-     - -28.13 (3 runs)
-     - -27.18 (3 runs)
+     - -28.93 (3 runs)
+     - -28.79 (3 runs)
+     - -29.12 (3 runs)
+     - -28.11 (3 runs)
      - measured on the schematic (stretch)
    * - LO feedthrough after calibration (stretch) (``lo_feedthrough_stretch``)
      - <= -35 (stretch)
      - dBc
-     - -39.61 (3 runs)
+     - -36.06 (3 runs)
      - -35.44 (3 runs)
-     - -35.55 (3 runs)
-     - -40.54 (3 runs)
-     - met on the schematic (stretch)
+     - -31.75 (3 runs)
+     - -44.52 (3 runs)
+     - missed on the schematic (stretch)
    * - Conversion gain (stretch) (``conversion_gain_stretch``)
      - >= -8 (stretch)
      - dB
-     - -7.63
-     - -7.088
-     - -8.949
-     - -4.449
+     - -7.631
+     - -7.008
+     - -8.903
+     - -4.555
      - missed on the schematic (stretch)
    * - Sense output per LSB about mid-code, positive for the wiring of the top level (``sense_per_lsb``)
      - >= 0.3
      - mV
-     - 0.5374
-     - 0.5626
-     - 0.4861
-     - 0.6715
+     - 0.5372
+     - 0.5759
+     - 0.4944
+     - 0.6542
      - met on the schematic
    * - Held differential baseband level reaching the pair gates (``gate_dc_ratio``)
      - >= 0.95
@@ -219,82 +219,82 @@ and a figure over several runs is the worst of the mismatch samples.
    * - Preamp output common mode within 5 mV, from the supply ramp's end (``preamp_start_up``)
      - <= 100
      - ns
-     - 68.38
-     - 61.81
-     - 86.39
-     - 55.1
+     - 72.03
+     - 64.87
+     - 90.75
+     - 58.13
      - met on the schematic
    * - nb within 1 mV of its final value, from the supply ramp's end (``start_up_nb``)
      - <= 80
      - ns
-     - 27.02
-     - 27.52
-     - 25.77
-     - 20.01
+     - 28.52
+     - 23.01
+     - 32.52
+     - 21.76
      - met on the schematic
    * - vcm within 1 mV of its final value, from the supply ramp's end (``start_up_vcm``)
      - <= 80
      - ns
-     - 36.02
-     - 46.77
-     - 40.77
-     - 26.51
+     - 40.52
+     - 54.51
+     - 48.27
+     - 29.76
      - met on the schematic
    * - Sense switch-side reference within 1 mV, from the supply ramp's end (``start_up_vref``)
      - <= 80
      - ns
-     - 52.27
-     - 63.27
-     - 71.27
-     - 38.26
+     - 53.27
+     - 64.51
+     - 72.52
+     - 39.26
      - met on the schematic
    * - Gate difference at code 48 within a quarter LSB, from the supply ramp's end (``start_up_gates``)
      - <= 80
      - ns
-     - 26.52
-     - 41.52
-     - 45.02
-     - 23.76
+     - 28.77
+     - 44.51
+     - 47.27
+     - 26.26
      - met on the schematic
    * - Sense output at code 48 within 0.12 mV, from the supply ramp's end (``start_up_sense``)
      - <= 80
      - ns
-     - 44.52
-     - 39.02
-     - 67.02
-     - 26.51
+     - 50.02
+     - 55.76
+     - 72.77
+     - 34.76
      - met on the schematic
    * - Sense path and preamp settled as at start-up, from sense_en rising with the supply up (``start_up_wake``)
      - <= 100
      - ns
-     - 67.16
-     - 90.78
-     - 90.58
-     - 51.69
+     - 67.4
+     - 82
+     - 91.56
+     - 49.68
      - met on the schematic
    * - Phase margin of the nb buffer loop (``bias_nb_stability``)
      - >= 60
      - deg
-     - 71.2
-     - 72.55
-     - 74.7
-     - 67.65
+     - 72.22
+     - 73.44
+     - 75.4
+     - 69
      - met on the schematic
    * - Phase margin of the replica loop that sets vcm (``bias_vcm_stability``)
      - >= 60
      - deg
-     - 73.64
-     - 77.17
-     - 75.33
-     - 72.69
+     - 75.76
+     - 79.3
+     - 77.19
+     - 75.04
      - met on the schematic
    * - Feedthrough after a recalibration, 12 mV input offset, restored mid-code before it (``recal_feedthrough``)
      - <= -35
      - dBc
-     - -48.42
-     - -45.63
-     - -47.37
-     - -50.62
+     - -48.38
+     - -48.71
+     - -43.33
+     - -43
      - met on the schematic
    * - Recalibration time from the request edge to done (``recal_cycles``)
      - <= 52
@@ -305,7 +305,7 @@ and a figure over several runs is the worst of the mismatch samples.
      - 51
      - met on the schematic
 
-Configuration ``mixer`` (the CI run of commit d1fbb8e on 2026-12-23). A dash marks a corner where the row is not run,
+Configuration ``mixer`` (the CI run of commit 4fd9f46 on 2026-12-24). A dash marks a corner where the row is not run,
 and a figure over several runs is the worst of the mismatch samples.
 
 .. list-table::
@@ -329,7 +329,7 @@ and a figure over several runs is the worst of the mismatch samples.
      - -4.913
      - met
 
-Configuration ``dac`` (the CI run of commit d1fbb8e on 2026-12-23). A dash marks a corner where the row is not run,
+Configuration ``dac`` (the CI run of commit 4fd9f46 on 2026-12-24). A dash marks a corner where the row is not run,
 and a figure over several runs is the worst of the mismatch samples.
 
 .. list-table::
@@ -353,7 +353,7 @@ and a figure over several runs is the worst of the mismatch samples.
      - 20.39
      - met
 
-Configuration ``sense`` (the CI run of commit d1fbb8e on 2026-12-23). A dash marks a corner where the row is not run,
+Configuration ``sense`` (the CI run of commit 4fd9f46 on 2026-12-24). A dash marks a corner where the row is not run,
 and a figure over several runs is the worst of the mismatch samples.
 
 .. list-table::
@@ -385,7 +385,7 @@ and a figure over several runs is the worst of the mismatch samples.
      - 1.582
      - met
 
-Configuration ``comparator`` (the CI run of commit d1fbb8e on 2026-12-23). A dash marks a corner where the row is not run,
+Configuration ``comparator`` (the CI run of commit 4fd9f46 on 2026-12-24). A dash marks a corner where the row is not run,
 and a figure over several runs is the worst of the mismatch samples.
 
 .. list-table::
@@ -409,7 +409,79 @@ and a figure over several runs is the worst of the mismatch samples.
      - 0
      - met
 
-Figures printed by the ``model`` bench of ``caeltone`` (the CI run of commit d1fbb8e on 2026-12-23).
+Configuration ``bias`` (the CI run of commit 4fd9f46 on 2026-12-24). A dash marks a corner where the row is not run,
+and a figure over several runs is the worst of the mismatch samples.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 8 10 10 10 10 18
+
+   * - Row
+     - Limit
+     - Unit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - Status
+   * - nb and vcm within 1 mV of final value from the supply ramp's end, bias extracted (``bias_start_up``)
+     - <= 80
+     - ns
+     - 41.52
+     - 54.92
+     - 48.12
+     - 30.22
+     - met
+
+Configuration ``preamp`` (the CI run of commit 4fd9f46 on 2026-12-24). A dash marks a corner where the row is not run,
+and a figure over several runs is the worst of the mismatch samples.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 8 10 10 10 10 18
+
+   * - Row
+     - Limit
+     - Unit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - Status
+   * - Preamp phase margin while auto-zeroing, preamp extracted (``preamp_loop_margin``)
+     - >= 60
+     - deg
+     - 124
+     - 113.7
+     - 110.3
+     - 112.1
+     - met
+
+Configuration ``macro`` (the CI run of commit 4fd9f46 on 2026-12-24). A dash marks a corner where the row is not run,
+and a figure over several runs is the worst of the mismatch samples.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 8 10 10 10 10 18
+
+   * - Row
+     - Limit
+     - Unit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - Status
+   * - Conversion gain to the 4.5 GHz sideband on the extracted macro, wiring between blocks included (``macro_conversion_gain``)
+     - >= -12
+     - dB
+     - -7.585
+     - -7.004
+     - -8.88
+     - -4.515
+     - met
+
+Figures printed by the ``model`` bench of ``caeltone`` (the CI run of commit 4fd9f46 on 2026-12-24).
 
 .. list-table::
    :header-rows: 1
@@ -420,85 +492,85 @@ Figures printed by the ``model`` bench of ``caeltone`` (the CI run of commit d1f
      - ss_hot
      - ff_cold
    * - ``model_gain_db``
-     - -7.607
-     - -7.136
-     - -8.908
-     - -4.406
+     - -7.608
+     - -7.058
+     - -8.863
+     - -4.511
    * - ``transistor_gain_db``
-     - -7.63
-     - -7.088
-     - -8.949
-     - -4.449
+     - -7.631
+     - -7.008
+     - -8.903
+     - -4.555
    * - ``gain_error_db``
-     - 0.02296
-     - 0.04838
-     - 0.04059
-     - 0.04342
+     - 0.02301
+     - 0.04901
+     - 0.04033
+     - 0.04484
    * - ``model_im3_dbc``
-     - -48.06
-     - -46.49
-     - -52.15
-     - -43.6
+     - -48.05
+     - -46.62
+     - -52.22
+     - -43.44
    * - ``transistor_im3_dbc``
      - -48.47
-     - -47.06
-     - -53.14
-     - -43
+     - -47.18
+     - -53.21
+     - -42.87
    * - ``im3_error_db``
-     - 0.4158
-     - 0.564
-     - 0.9846
-     - -0.6038
+     - 0.4165
+     - 0.5571
+     - 0.9887
+     - -0.5733
    * - ``model_ft_dbc``
      - -38.6
-     - -38.52
-     - -38.09
-     - -38.22
+     - -38.39
+     - -38
+     - -38.39
    * - ``switching_lo``
      - 0.5619
-     - 0.5594
+     - 0.5593
      - 0.5433
-     - 0.5916
+     - 0.5921
    * - ``switching_mean``
      - 0.6108
-     - 0.5958
-     - 0.6025
-     - 0.5917
+     - 0.5941
+     - 0.6016
+     - 0.5939
    * - ``pair_gm_ms``
      - 14
-     - 14.82
-     - 12.02
-     - 20.29
+     - 14.98
+     - 12.09
+     - 19.96
    * - ``gate_amplitude_mv``
      - 81.66
      - 83.61
      - 83.6
-     - 77.54
+     - 77.53
    * - ``chip_cap_ff``
      - 108.1
-     - 112.5
+     - 112.6
      - 111.7
-     - 106.9
+     - 106.7
    * - ``lsb_mv``
      - 0.6685
-     - 0.6425
-     - 0.6736
-     - 0.6579
+     - 0.6535
+     - 0.6825
+     - 0.6468
    * - ``residual_mv``
-     - 0.6843
-     - 0.6958
-     - 0.7488
-     - 0.6613
+     - 0.684
+     - 0.705
+     - 0.7568
+     - 0.6505
    * - ``noise_dbm_mhz``
      - -101.2
      - -101.6
-     - -99.7
-     - -101.1
+     - -99.68
+     - -101.2
    * - ``psd_peak_dbm_mhz``
      - -45.49
-     - -44.96
-     - -46.84
-     - -42.09
+     - -44.87
+     - -46.79
+     - -42.22
    * - ``psd_peak_ghz``
      - 4
      - 4

@@ -31,23 +31,24 @@ driver must centre its outputs on vcm, which the replica bias sets.
 | Cell | Ports | Contents |
 |---|---|---|
 | mixer | bbp bbn gp gn lo outp outn vss | coupling MIMs, M1/M2 pair (ABBA, dummies), M3 tail switch |
-| bias | iref vcm nb vdd vss | replica of one pair device over a 1/32 tail-switch copy with the DAC's mid-code drop, vcm decoupling, native-follower nb buffer, drawn |
+| bias | iref vcm nb vdd vss | replica of one pair device over a 1/32 tail-switch copy with the DAC's mid-code drop, vcm decoupling, native-follower nb buffer |
 | dac | bbp bbn gp gn d5..d0 nb vdd vss | res_high_po gate resistors, binary current units, 32-unit reference on gn |
 | sense | outp outn lo en sp sn vdd vss | AC coupling, LO-driven switches, enable switches, res_high_po and MIM filter |
 | preamp | sp sn az en op on nb vdd vss | single-stage PMOS amplifier with input offset storage |
-| comparator | op on strobe q vdd vss | StrongARM latch and SR latch, drawn |
-| caeltone | vdd vss lo bbp bbn outp outn iref vcm d5..d0 sense_en az strobe cmp | top level, instances only |
+| comparator | op on strobe q vdd vss | StrongARM latch and SR latch |
+| caeltone | vdd vss lo bbp bbn outp outn iref vcm d5..d0 sense_en az strobe cmp | top level and analog macro, the six blocks joined by straight wires |
 | cal_search | clk rst_n cmp recal load code_in[5:0] d[5:0] sense_en az strobe done | SystemVerilog search with recalibration on request and restore at reset, run in ngspice through d_cosim and Verilator |
 
 ## 2. Results
 
 Every figure below comes from one `.ci/run` on a clean clone of commit
-d1fbb8e on 2026-12-23 (empty HOME, CI=true, run alone on the machine),
-which ran `signoff run` whole on each configuration in `signoff/`. mixer,
-dac, sense and comparator are simulated from their extracted layouts
-(capacitance only) in every configuration, and bias and preamp from their
-schematics with estimated wire loads. The datasheet (`doc/datasheet.rst`) gives every
-row at every corner, and CI prints the whole tables
+4fd9f46 on 2026-12-24 (empty HOME, CI=true, run alone on the machine),
+which ran `signoff run` whole on each configuration in `signoff/`. Every
+block is simulated from its extracted layout (capacitance only) in every
+configuration that lists its layout, and the kit's standard cells of the
+testbenches from their schematics, which is why signoff still says "met on
+the schematic" for most rows. The datasheet (`doc/datasheet.rst`) gives
+every row at every corner, and CI prints the whole tables
 (`build/signoff/NAME/spec/table.md`) and `signoff/pending`.
 
 The specification's rows, and the project's own, give the following worst
@@ -55,83 +56,90 @@ figures.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
-| main_typical (system gain, tt) | at least -12 dB | -7.58 dB | tt |
-| main (system gain) | at least -12 dB | -8.87 dB (-4.40 dB at ff_cold) | ss_hot |
-| conversion_gain (upconvert) | at least -12 dB | -8.95 dB (-4.45 dB at ff_cold) | ss_hot |
-| lo_feedthrough, 16 runs | at most -25 dBc | -35.4 dBc | ss_cold sample 2 |
-| lo_feedthrough_precal (printed) | | -27.2 dBc | ff_cold sample 2 |
+| main_typical (system gain, tt) | at least -12 dB | -7.57 dB | tt |
+| main (system gain) | at least -12 dB | -8.82 dB (-4.50 dB at ff_cold) | ss_hot |
+| conversion_gain (upconvert) | at least -12 dB | -8.90 dB (-4.56 dB at ff_cold) | ss_hot |
+| lo_feedthrough, 16 runs | at most -25 dBc | -31.7 dBc | ss_hot sample 1 |
+| lo_feedthrough_precal (printed) | | -28.1 dBc | ff_cold sample 2 |
 | calibration_cycles | at most 48 | 45 | every run |
 | supply_current | at most 3 mA | 1.45 mA | tt |
-| lo_plus_3fbb | at most -30 dBc | -43.0 dBc | ff_cold |
-| psd_peak (model) | at most -41 dBm/MHz | -42.09 dBm/MHz | ff_cold |
+| lo_plus_3fbb | at most -30 dBc | -42.9 dBc | ff_cold |
+| psd_peak (model) | at most -41 dBm/MHz | -42.22 dBm/MHz | ff_cold |
 | model_agreement | at most 1 dB | 0.05 dB | ss_cold |
-| preamp_stability | at least 60 deg | 107.2 deg | ss_hot |
+| preamp_stability | at least 60 deg | 110.3 deg | ss_hot |
 | logic_bench, logic_cases, reset_unknowns | 0, at least 64, 0 | 0, 163, 0 | one corner |
-| route_violations, setup and hold slack slow and fast | 0, at least 0 ns | 0; 12.26, 0.226, 15.05, 0.101 ns | flow corners |
-| recal_feedthrough (own) | at most -35 dBc | -45.6 dBc | ss_cold |
+| route_violations, setup and hold slack slow and fast | 0, at least 0 ns | 0; 12.62, 0.241, 15.11, 0.103 ns | flow corners |
+| recal_feedthrough (own) | at most -35 dBc | -43.0 dBc | ff_cold |
 | recal_cycles (own) | at most 52 | 51 | every corner |
-| start_up_wake (own) | at most 100 ns | 90.8 ns | ss_cold |
+| start_up_wake (own) | at most 100 ns | 91.6 ns | ss_hot |
 | chain_decisions, preamp_decisions (own) | 0 wrong | 0 | every corner |
 | sense_per_lsb (own) | at least 0.3 mV | 0.49 mV | ss_hot |
-| preamp_start_up (own) | at most 100 ns | 86.4 ns | ss_hot |
-| start_up_nb, _vcm, _vref, _gates, _sense (own) | at most 80 ns | 27.5, 46.8, 71.3, 45.0, 67.0 ns | ss_cold, ss_cold, ss_hot, ss_hot, ss_hot |
-| bias_nb_stability, bias_vcm_stability (own) | at least 60 deg | 67.6, 72.7 deg | ff_cold |
+| preamp_start_up (own) | at most 100 ns | 90.8 ns | ss_hot |
+| start_up_nb, _vcm, _vref, _gates, _sense (own) | at most 80 ns | 32.5, 54.5, 72.5, 47.3, 72.8 ns | ss_hot, ss_cold, ss_hot, ss_hot, ss_hot |
+| bias_nb_stability, bias_vcm_stability (own) | at least 60 deg | 69.0, 75.0 deg | ff_cold |
 | gate_dc_ratio (own) | at least 0.95 | 1.00 | tt |
 
-The stretch row on conversion gain is missed at ss_hot (-8.95 dB against
--8 dB). Feedthrough after calibration meets its stretch row of -35 dBc in
-all 12 mismatch samples, by 0.4 dB at worst (-35.4 dBc, ss_cold sample 2).
-The CI run of 07e006f missed it in ss_hot samples 1 and 2 (-34.1 and
--31.2 dBc), with the same pair and DAC draws but the comparator from its
-schematic. The note on the feedthrough stretch draws shows that the
-comparator's draws move the final code by one LSB and that the sense path
-itself puts up to about one LSB between its null and the antenna's. The
-model's LO+3fbb lies within 1 dB of the transistors' at the four corners
-(-43.6 against -43.0 dBc at ff_cold).
+The stretch row on conversion gain is missed at ss_hot (-8.90 dB against
+-8 dB). Feedthrough after calibration misses its stretch row of -35 dBc in
+ss_hot sample 1 (-31.7 dBc) and meets it in the other 11 mismatch samples.
+With bias and preamp drawn, their extractions change the mismatch draws of
+every sample, and the note on the feedthrough stretch draws shows that the
+sense path itself puts up to about one LSB between its null and the
+antenna's. The model's LO+3fbb lies within 1 dB of the transistors' at the
+four corners.
 
 The drawn blocks and their own configurations give the following figures.
 
-| Cell | Locked row | Worst figure | Where | Area | DRC, LVS |
+| Cell | Own or locked row | Worst figure | Where | Area | DRC, LVS |
 |---|---|---|---|---|---|
 | mixer | conversion_gain, at least -12 dB | -9.34 dB | ss_hot | 2388 um2 | clean, matched |
+| bias (own) | bias_start_up, at most 80 ns | 54.9 ns | ss_cold | 7210 um2 | clean, matched |
 | dac | dac_span, at least 13.5 mV | 19.93 mV | ss_cold | 4551 um2 | clean, matched |
 | sense | sense_settling, at most 8 cycles | 2.58 | ss_hot | 3577 um2 | clean, matched |
 | sense (own) | sense_slot_settling, at most 5 cycles | 3.00 | ss_hot | | |
+| preamp (own) | preamp_loop_margin, at least 60 deg | 110.3 deg | ss_hot | 6205 um2 | clean, matched |
 | comparator (own) | comparator_decisions, at most 0 | 0 | every corner | 532 um2 | clean, matched |
+| caeltone macro (own) | macro_conversion_gain, at least -12 dB | -8.88 dB | ss_hot | 221 by 224 um | clean, matched, LEF |
 
 In the mixer's own configuration the blocks around it are schematics, so
-its gain differs from the top-level one. Five planted faults stand in the
-configurations, and each fails its item: a circuit slip in the bias
-(the replica at half width, caught by psd_peak through the model) and a
-logic slip in the search (the strobe a cycle early, caught by the logic
-bench) in `signoff/caeltone.toml`, and a circuit slip (the nb reference at
-twice its width, caught by the span bench) and a layout slip (the DAC's
-unit map with half the MSB units, caught by LVS) in `signoff/dac.toml`,
-and a layout slip in the comparator (one drain strip of the input pair on
-the wrong side, caught by LVS) in `signoff/comparator.toml`. The layouts
-are drawn in `doc/layout_mixer.png`, `doc/layout_dac.png`,
-`doc/layout_sense.png` and `doc/layout_comparator.png`.
+its gain differs from the top-level one. The macro's own row runs the
+upconvert bench on the extracted macro, wiring between blocks included
+(-7.58 dB at tt against -7.63 dB for the blocks alone). Its system bench at
+tt, outside CI (`make macro`, `doc/macro_runs.md`), calibrates to code 33
+with -38.2 dBc after calibration, against code 32 for the blocks alone. Its
+first cut ended at code 26 with -22.5 dBc, because its lo line crossed one
+half of the sense, and the note on lo across the sense gives the runs and
+the mend. Five planted faults stand in the configurations, and each fails
+its item: a slip in the bias (the replica at half width in the schematic
+and the layout alike, caught by psd_peak through the model) and a logic
+slip in the search (the strobe a cycle early, caught by the logic bench)
+in `signoff/caeltone.toml`, a circuit slip (the nb reference at twice its
+width, caught by the span bench) and a layout slip (the DAC's unit map
+with half the MSB units, caught by LVS) in `signoff/dac.toml`, and a
+layout slip in the comparator (one drain strip of the input pair on the
+wrong side, caught by LVS) in `signoff/comparator.toml`. The layouts are
+drawn in `doc/layout_*.png`.
 
 The search recalibrates on request (`recal`, 51 cycles from the request
 edge) and restores a stored code at reset (`load`, `code_in`). The host
 must hold the baseband idle at vcm while done is low. While the sense path
 is off, a 5 uA divider holds its switch-side reference near 0.5 V, so the
 sense switches see at most 1.47 V (ff_cold). The pair's peak drain-source
-voltage is 1.90 V at tt and 2.13 V at ff_cold (vds_pair_peak_v). After a
-recalibration the search ends on code 50 (51 at ss_cold) against the
-12 mV offset. The gain
-window of -8 to -5.3 dB is not met, and the note on the gain window
-budget gives the budget and eight attempts. The crossings are recorded in
-`doc/crossings.md` (`make crossings`, 2026-12-23), where every row held,
-conversion gain reading -9.17 dB at its worst (tt at 125 C), the PSD
--41.78 dBm/MHz (ff, 1.98 V, -40 C, passives high) and the sense output per
-LSB 0.37 mV (ss, 1.62 V, -40 C, passives low). The whole check took 2320 s
-on 8 cores, against the 30-minute aim (open item ci-time; 3516 s in the
-CI run of 07e006f). The system and recal benches now use KLU and keep
-the default truncation tolerance, which ngspice cuts from 7 to 1 when
-XSPICE devices are present, so a system run takes 375 to 476 s in place of 650 to
-900 s (note on the system bench run time). CI prints the run time of each
-bench at each corner. All five configurations ended SIGNOFF PASS.
+voltage is 1.90 V at tt and 2.12 V at ff_cold (vds_pair_peak_v). After a
+recalibration the search ends on code 50 (51 at
+ff_cold) against the 12 mV offset. The gain window of -8 to -5.3 dB is not
+met, and the note on the gain window budget gives the budget and eight
+attempts. The crossings are recorded in `doc/crossings.md` (`make
+crossings`, 2026-12-23, with bias and preamp then from their schematics),
+where every row held, conversion gain reading -9.17 dB at its worst (tt at
+125 C), the PSD -41.78 dBm/MHz (ff, 1.98 V, -40 C, passives high) and the
+sense output per LSB 0.37 mV (ss, 1.62 V, -40 C, passives low). The whole
+check took 3914 s on 8 cores, against the 30-minute aim (open item
+ci-time; 2240 s in the CI run of 2e7e9d3 with bias and preamp from their
+schematics). The extracted bias and preamp carry every finger and strip as
+a device of its own, and a system run now takes 643 to 918 s against 375
+to 476 s. CI prints the run time of each bench at each corner. All eight
+configurations ended SIGNOFF PASS.
 
 ## 3. Running it
 
@@ -149,20 +157,24 @@ calibrates and then upconverts), is run on a fresh machine with
     make setup system
 
 and the tests, which run pytest and then `signoff run` whole on each of the
-six configurations in `signoff/` (caeltone, mixer, dac, sense,
-comparator and bias), with
+eight configurations in `signoff/` (caeltone, mixer, dac, sense,
+comparator, bias, preamp and macro), with
 
     make setup check
 
 `make setup` installs the Debian and Python packages and stops if a tool that
-comes with the machine is missing. `make layout` draws mixer, dac, sense, comparator and bias
-into `build/gds/` (never committed), and `make check` draws them first.
+comes with the machine is missing. `make layout` draws the six blocks and
+the analog macro `caeltone` into `build/gds/`, and the macro's LEF into
+`build/lef/` (never committed), and `make check` draws them first. The flow
+bench writes the search's routed GDS and LEF to `build/search/`.
 `.ci/run` runs `make setup`, builds the d_cosim library from source, runs
 `make check`, prints the run time of each bench at each corner and prints
 `signoff/pending`. `make drift` runs the recal bench twice at each corner
 (the code found at 27 C, then restored and recalibrated at the corner's
 temperature) outside CI and writes `doc/drift.md`. `make crossings` runs each block's shortest bench at the
-crossing corners outside CI and writes `doc/crossings.md`. `make plots`
+crossing corners outside CI and writes `doc/crossings.md`. `make macro`
+runs the upconvert bench at the corners and crossings and the system bench
+at tt on the extracted macro outside CI and writes `doc/macro_runs.md`. `make plots`
 runs the system bench at tt and the model bench at the four corners outside
 CI and draws the spectrum, calibration and PSD plots of the datasheet
 (`doc/datasheet.rst`), whose results tables are written by
@@ -175,13 +187,13 @@ CI and draws the spectrum, calibration and PSD plots of the datasheet
 | Folder | Contents |
 |---|---|
 | circuits/ | hand-written SPICE subcircuits, one block a file |
-| layout/ | klayout.db script of the drawn core (core.py and one module a drawn block) |
+| layout/ | klayout.db script of the blocks and the analog macro (core.py, one module a block, caeltone.py) |
 | rtl/ | cal_search and its d_cosim wrapper |
 | benches/ | ngspice testbenches, the locked package model, the model's block decks (benches/model/) and the logic testbenches (benches/logic/) |
 | caeltone/ | spectrum measurement used by the benches' post scripts, the Python model and its bench |
 | flow/ | OpenROAD flow of the search on sky130_fd_sc_hd, with its constraints and timing script |
 | signoff/ | configurations, locked limits and the pending list |
-| crossings/ | configuration of the crossing corners, run by `make crossings` outside CI |
+| crossings/ | configurations of the crossing corners and of the macro runs, run by `make crossings` and `make macro` outside CI |
 | scripts/ | run-time table, datasheet tables and plots, layout pictures |
 | tests/ | pytest tests of the measurement and the model, and the planted faults (tests/faults/) |
-| doc/ | datasheet, architecture changes, design review, crossing runs, plots and notes on design failures |
+| doc/ | datasheet, architecture changes, design review, crossing and macro runs, plots and notes on design failures |

@@ -59,3 +59,12 @@ offset moves the final code by one LSB from draw to draw, and the sense
 offset of up to about one LSB adds to it. Holding the stretch row in every
 draw needs the sense offset halved, for example by chopping the sense
 inputs between two slot halves. That is not built.
+
+## 2. Bias and preamp drawn
+
+In the CI run of 4fd9f46, with bias and preamp extracted, every sample
+drew again, because the draws follow the order in which the instances
+expand. ss_hot sample 1 ended at mid-code with -31.7 dBc, where the
+feedthrough read -31.6 dBc before calibration, so the search kept the code
+that it started from and the sense path's null lay about one LSB from the
+antenna's. The other 11 samples ended at -35.4 dBc or lower.
