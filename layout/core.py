@@ -97,12 +97,11 @@ def text(cell, name, rect, string):
         kdb.Text(string, kdb.Trans(nm((x1 + x2) / 2), nm((y1 + y2) / 2))))
 
 
-def label(cell, name, rect, text):
-    layout = cell.layout()
+def label(cell, name, rect, string):
+    """Port: the pin shape over rect with its net name."""
     x1, y1, x2, y2 = rect
-    cell.shapes(layer(layout, name, PIN)).insert(kdb.Box(nm(x1), nm(y1), nm(x2), nm(y2)))
-    cell.shapes(layer(layout, name, LABEL)).insert(
-        kdb.Text(text, kdb.Trans(nm((x1 + x2) / 2), nm((y1 + y2) / 2))))
+    cell.shapes(layer(cell.layout(), name, PIN)).insert(kdb.Box(nm(x1), nm(y1), nm(x2), nm(y2)))
+    text(cell, name, rect, string)
 
 # ============================================================================
 # Via stack
