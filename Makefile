@@ -12,7 +12,7 @@ PYTHON    ?= python3
 comma     := ,
 space     := $(subst ,, )
 
-.PHONY: all setup cosim layout test check system runtimes crossings macro plots drift clean
+.PHONY: all setup cosim gds layout test check system runtimes crossings macro plots drift clean
 
 all: cosim layout
 
@@ -51,10 +51,21 @@ $(COSIM_LIB): $(RTL)
 # Layout of the drawn core
 # ============================================================================
 
-# build/gds/CELL.gds for each drawn block, never committed
-layout:
+# build/gds/CELL.gds for each drawn block, never committed. A new GDS makes
+# the netlists extracted from the old one stale, so they go with it.
+gds:
 	mkdir -p build/gds
 	$(PYTHON) -B layout/core.py $(DRAWN)
+	rm -rf build/extracted build/reduced
+
+# Magic's extraction of every drawn cell, then its fingers merged into the
+# netlist that the configurations simulate (build/reduced/CELL.spice)
+layout: gds
+	signoff extract layout/extract.toml
+	for netlist in build/extracted/*.spice; do \
+	  $(PYTHON) -B -m caeltone.reduce $$netlist build/reduced/$$(basename $$netlist) \
+	    || exit 1; \
+	done
 
 # ============================================================================
 # Tests and sign-off
@@ -63,19 +74,35 @@ layout:
 test:
 	$(PYTHON) -B -m pytest -q
 
-# Every configuration is run, and the check fails if any of them does.
+# Every configuration is run, and the check fails if any of them does. The
+# top-level configuration holds most of the runs, and its last long runs
+# leave cores idle, so the seven block configurations run one after another
+# beside it on two more cores. Each writes build/check/NAME.log, printed in
+# the order of CONFIGS once all have ended.
+TOP_CORES   := 8
+BLOCK_CORES := 2
+
 check: all test
+	@rm -rf build/check && mkdir -p build/check
+	@echo "== signoff run $(CONFIG) on $(TOP_CORES) cores, beside the block configurations on $(BLOCK_CORES)"
+	@{ signoff run -j $(TOP_CORES) $(CONFIG) > build/check/$(notdir $(basename $(CONFIG))).log 2>&1; \
+	   echo $$? > build/check/$(notdir $(basename $(CONFIG))).rc; } & \
+	for config in $(filter-out $(CONFIG),$(CONFIGS)); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run -j $(BLOCK_CORES) $$config > build/check/$$name.log 2>&1; \
+	  echo $$? > build/check/$$name.rc; \
+	done; wait
 	@status=0; for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config || status=1; \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; cat build/check/$$name.log; \
+	  [ "$$(cat build/check/$$name.rc)" = 0 ] || status=1; \
 	done; exit $$status
 
 system: all
 	signoff sim $(CONFIG) system --corner tt --samples 0
 
 runtimes:
-	@for config in $(CONFIGS); do \
-	  $(PYTHON) -B scripts/runtimes.py build/signoff/$$(basename $$config .toml); done
+	@$(PYTHON) -B scripts/runtimes.py $(foreach config,$(CONFIGS),build/signoff/$(notdir $(basename $(config))))
 
 # ============================================================================
 # Crossings, outside CI
@@ -175,4 +202,4 @@ plots: all
 	  $(foreach corner,$(PLOT_CORNERS),$(corner)=$(PLOT_MODEL)/$(corner)/psd.txt)
 
 clean:
-	rm -rf $(COSIM_DIR) build/gds
+	rm -rf $(COSIM_DIR) build/gds build/extracted build/reduced
