@@ -165,11 +165,17 @@ comparator, bias, preamp and macro), with
 `make setup` installs the Debian and Python packages and stops if a tool that
 comes with the machine is missing. `make layout` draws the six blocks and
 the analog macro `caeltone` into `build/gds/`, and the macro's LEF into
-`build/lef/` (never committed), and `make check` draws them first. The flow
+`build/lef/` (never committed), extracts each with `signoff extract`
+(the cells listed in `layout/extract.toml`) and merges the parallel
+fingers of each extraction into the netlist that every configuration
+simulates (`build/reduced/`, `caeltone/reduce.py`); `make check` draws
+them first. `make check` runs the top-level configuration on 8 cores and
+the seven block configurations one after another beside it on 2, and
+prints each one's output in turn when all have ended. The flow
 bench writes the search's routed GDS and LEF to `build/search/`.
 `.ci/run` runs `make setup`, builds the d_cosim library from source, runs
-`make check`, prints the run time of each bench at each corner and prints
-`signoff/pending`. `make drift` runs the recal bench twice at each corner
+`make check`, prints the run time of each bench at each corner with the
+core-seconds of all runs, and prints `signoff/pending`. `make drift` runs the recal bench twice at each corner
 (the code found at 27 C, then restored and recalibrated at the corner's
 temperature) outside CI and writes `doc/drift.md`. `make crossings` runs each block's shortest bench at the
 crossing corners outside CI and writes `doc/crossings.md`. `make macro`
@@ -187,10 +193,10 @@ CI and draws the spectrum, calibration and PSD plots of the datasheet
 | Folder | Contents |
 |---|---|
 | circuits/ | hand-written SPICE subcircuits, one block a file |
-| layout/ | klayout.db script of the blocks and the analog macro (core.py, one module a block, caeltone.py) |
+| layout/ | klayout.db script of the blocks and the analog macro (core.py, one module a block, caeltone.py), and the list of cells that make layout extracts |
 | rtl/ | cal_search and its d_cosim wrapper |
 | benches/ | ngspice testbenches, the locked package model, the model's block decks (benches/model/) and the logic testbenches (benches/logic/) |
-| caeltone/ | spectrum measurement used by the benches' post scripts, the Python model and its bench |
+| caeltone/ | spectrum measurement used by the benches' post scripts, the Python model and its bench, and the merge of extracted fingers |
 | flow/ | OpenROAD flow of the search on sky130_fd_sc_hd, with its constraints and timing script |
 | signoff/ | configurations, locked limits and the pending list |
 | crossings/ | configurations of the crossing corners and of the macro runs, run by `make crossings` and `make macro` outside CI |
