@@ -217,13 +217,13 @@ figure comes from transistors (every block extracted) or from the model.
      - transistors, upconvert bench
    * - LO feedthrough after calibration, 16 runs
      - <= -25 dBc
-     - -31.7 dBc
+     - -31.9 dBc
      - ss_hot sample 1
      - transistors, system bench
    * - LO feedthrough before calibration (printed)
      - none
-     - -28.1 dBc
-     - ff_cold sample 2
+     - -28.7 dBc
+     - ff_cold sample 3
      - transistors, system bench
    * - Calibration time from reset release
      - <= 48 cycles
@@ -287,19 +287,20 @@ figure comes from transistors (every block extracted) or from the model.
      - transistors, startup bench
 
 The stretch rows are feedthrough after calibration at most -35 dBc, which
-11 of the 12 mismatch samples meet and ss_hot sample 1 misses (-31.7 dBc),
+11 of the 12 mismatch samples meet and ss_hot sample 1 misses (-31.9 dBc),
 and conversion gain at least -8 dB, which tt meets (-7.57 dB) and ss_hot
 misses (-8.82 dB in the system bench, -8.90 dB in the upconvert bench).
-Every figure in this section is from the CI run of commit 4fd9f46 on
+Every figure in this section is from the CI run of commit dab223a on
 2026-12-24, which ran alone on a clean clone.
 
 5. Results at every corner
 --------------------------
 
 The tables below give every row of every configuration at every corner,
-with the limit and the status that ``signoff run`` printed. Every block
-is simulated from its extracted layout (capacitance only) in every
-configuration that lists its layout, and the kit's standard cells of the
+with the limit and the status that ``signoff run`` printed. Every drawn
+block is simulated from its extracted layout (capacitance only, its
+parallel fingers merged into one instance each) in every configuration,
+and the kit's standard cells of the
 testbenches from their schematics. Figures of the model rows come from the
 model, and all others from transistors.
 
@@ -341,13 +342,14 @@ nominal and mismatch samples alike, against at most 48. With nominal
 devices the pair has no offset, so the search ends at mid-code and the
 feedthrough is the circuit's own (-50.6 dBc at ss_hot to -55.9 dBc at
 ff_cold). The mismatch samples (three a corner, fixed seeds) start from
--28.1 to -43.6 dBc before calibration and end at -31.7 dBc or lower
+-28.7 to -30.8 dBc before calibration and end at -31.9 dBc or lower
 after it, against at most -25 dBc (row lo_feedthrough) and -35 dBc
-(stretch). ss_hot sample 1 misses the stretch row. Its search ends at
-mid-code, where the feedthrough reads -31.6 dBc before calibration, so
-the sense path's null there lies about one LSB from the antenna's. With
-bias and preamp drawn, their extractions changed the draws of every
-sample against the CI run of d1fbb8e, whose worst sample read -35.4 dBc.
+(stretch). ss_hot sample 1 misses the stretch row: its search ends at
+code 37 with -31.9 dBc, against -29.8 dBc before calibration. Every change
+to the extracted netlists changes the draws of every sample: the same
+sample ended at mid-code with -31.7 dBc in the CI run of 4fd9f46, before
+the fingers were merged, and the worst sample read -35.4 dBc in the CI
+run of d1fbb8e, with bias and preamp from their schematics.
 The last decisions are taken
 on a fraction of an LSB, so the comparator's residual offset moves the
 final code by one LSB from draw to draw. A scratch sense testbench that
@@ -359,9 +361,9 @@ draws.
 
 The chain bench steps the code one and sixteen LSB either side of balance
 and reads the comparator. It decides right at every corner, with the sense
-output per LSB at 0.49 mV (ss_hot) to 0.67 mV (ff_cold) and 0.37 mV at the
-crossing of ss, 1.62 V, -40 C with passives low. The sense phase reads
-4.2 deg (ss_hot) to 19.2 deg (ff_cold).
+output per LSB at 0.49 mV (ss_hot) to 0.65 mV (ff_cold) and 0.37 mV at the
+crossing of ss, 1.62 V, -40 C with passives low (``make crossings`` on
+2026-12-23). The sense phase reads 4.3 deg (ss_hot) to 18.9 deg (ff_cold).
 
 The code that nulls an input offset moves with temperature, because the
 trim is a unit current times a res_high_po gate resistor, and because the
@@ -402,7 +404,7 @@ the next release starts a power-up search or a restore.
 The recal bench restores mid-code (32) through load against a 12 mV offset
 in series with bbp, measures the feedthrough with the code held, requests a
 recalibration and measures again, with nominal devices (CI run of commit
-4fd9f46). The feedthrough is relative to the 4.5 GHz sideband.
+dab223a). The feedthrough is relative to the 4.5 GHz sideband.
 
 .. list-table::
    :header-rows: 1
@@ -530,7 +532,7 @@ sense path draws only the 5 uA of the divider that holds vref while off.
 
 The devices see the following peak voltages after calibration, with the
 tone running and the sense path off (system bench, 1020 to 1040 ns, CI run
-of commit 4fd9f46). The 1.8 V devices are specified for supplies up to
+of commit dab223a). The 1.8 V devices are specified for supplies up to
 1.98 V, which is the figure they are held against.
 
 .. list-table::
@@ -822,6 +824,12 @@ adds, over every net of the cell.
        at each end, the two latch halves mirrored about the axis
 
 Each own row of those configurations is met at every corner (section 5).
+Each configuration simulates every block that its bench instantiates from
+that block's extraction, so the neighbours of the block it is named after
+are drawn and extracted too, and each extraction has its parallel fingers
+merged into one instance and its shorted dummies dropped
+(``caeltone/reduce.py``), which leaves the figures within four digits and
+runs about 2.7 times faster (note on extracted fingers and run time).
 The bias start-up row, with the dac and the preamp drawn on nb, reads
 54.9 ns at worst (ss_cold), and the preamp's phase margin while
 auto-zeroing 110.3 deg at worst (ss_hot).
@@ -917,7 +925,7 @@ then).
      - -8.88
      - -8.90
    * - ff_cold
-     - -4.52
+     - -4.51
      - -4.56
    * - ff, 1.62 V, 125 C, passives low
      - -8.83
@@ -987,9 +995,9 @@ baseband driver must centre bbp and bbn on vcm.
 --------------
 
 Every binding row of the specification is met at every corner in the CI
-run of commit 4fd9f46. The following stand open, and ``signoff/pending``
-holds the CI time, the gain window, the PSD margin and the feedthrough
-stretch.
+run of commit dab223a. The table gives the items that stand open, and
+the CI time, which that run closed; ``signoff/pending`` holds the gain
+window, the PSD margin and the feedthrough stretch.
 
 .. list-table::
    :header-rows: 1
@@ -998,12 +1006,11 @@ stretch.
    * - Item
      - State
    * - CI time
-     - The whole check took 3914 s on 8 cores in the CI run of commit
-       4fd9f46, which ran alone on a clean clone, against an aim of 30
-       minutes (2240 s in the CI run of 2e7e9d3, with bias and preamp from
-       their schematics). The extracted bias and preamp carry every finger
-       and strip as a device of its own, and the 16 system runs now take
-       643 to 918 s each and the four recal runs 826 to 890 s.
+     - Met. The whole check took 1131 s on 8 cores in the CI run of
+       commit dab223a, which ran alone on a clean clone, within the aim of
+       30 minutes (3914 s in the CI run of 4fd9f46). Each drawn block is
+       simulated with its parallel fingers merged, and the block
+       configurations run beside the top-level one.
    * - Gain window
      - Conversion gain spans -8.90 dB (ss_hot) to -4.56 dB (ff_cold) over
        the corners and -9.17 to -4.16 dB over the crossings (-9.11 to
@@ -1021,9 +1028,9 @@ stretch.
        ff, 1.98 V, -40 C with passives high, from the crossing runs with
        bias and preamp on their schematics), short of the 2 dB aimed for.
    * - Feedthrough stretch
-     - Missed in ss_hot sample 1 (-31.7 dBc) and met in the other 11
-       samples of the CI run. The margin depends on the draws, which the
-       extracted bias and preamp changed. The sense path puts up to about
+     - Missed in ss_hot sample 1 (-31.9 dBc) and met in the other 11
+       samples of the CI run. The margin depends on the draws, which every
+       change to the extracted netlists changes. The sense path puts up to about
        one LSB between its null and the antenna's (section 6). Chopping the
        sense inputs is not built.
    * - Feedthrough on the macro

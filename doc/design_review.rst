@@ -346,7 +346,8 @@ corners in ``signoff/pending``.
        drift is ``make drift`` with its results recorded, and the chain,
        sense and start-up benches were shortened without moving a judged
        figure (note on their run time).
-     - The check's time in the final CI run, which ran alone.
+     - The CI run of dab223a, which ran alone on a clean clone: the
+       check took 1131 s on 8 cores.
    * - H6
      - M1 and M2 reach 2.13 V drain to source at ff_cold, and with the
        sense path off vref and the sense switch sides rose to vdd with the
@@ -363,6 +364,7 @@ corners in ``signoff/pending``.
      - The CI time on record came from a run that shared its machine with
        crossing runs.
      - Minor
-     - Mended. The final CI of this work ran alone on a clean clone, and
-       the open item ci-time states that run's figure.
-     - The CI log.
+     - Mended. The CI run of dab223a ran alone on a clean clone, and its
+       check took 1131 s, within 30 minutes, so the open item ci-time is
+       closed.
+     - The CI log of that run.

@@ -1,7 +1,7 @@
 .. Written by scripts/results_table.py from the values and tables of
-.. the CI run of commit 4fd9f46 on 2026-12-24. Regenerate it, never edit it.
+.. the CI run of commit dab223a on 2026-12-24. Regenerate it, never edit it.
 
-Configuration ``caeltone`` (the CI run of commit 4fd9f46 on 2026-12-24). A dash marks a corner where the row is not run,
+Configuration ``caeltone`` (the CI run of commit dab223a on 2026-12-24). A dash marks a corner where the row is not run,
 and a figure over several runs is the worst of the mismatch samples.
 
 .. list-table::
@@ -28,7 +28,7 @@ and a figure over several runs is the worst of the mismatch samples.
      - >= -12
      - dB
      - -7.57
-     - -6.988
+     - -6.987
      - -8.818
      - -4.502
      - met on the schematic
@@ -43,10 +43,10 @@ and a figure over several runs is the worst of the mismatch samples.
    * - LO feedthrough after calibration, re 4.5 GHz sideband (``lo_feedthrough``)
      - <= -25
      - dBc
-     - -36.06 (3 runs)
-     - -35.44 (3 runs)
-     - -31.75 (3 runs)
-     - -44.52 (3 runs)
+     - -47.53 (3 runs)
+     - -38.25 (3 runs)
+     - -31.94 (3 runs)
+     - -51.4 (3 runs)
      - met on the schematic
    * - Calibration time from reset release (``calibration_cycles``)
      - <= 48
@@ -84,7 +84,7 @@ and a figure over several runs is the worst of the mismatch samples.
      - <= 1
      - dB
      - 0.02301
-     - 0.04901
+     - 0.049
      - 0.04033
      - 0.04484
      - met on the schematic
@@ -163,18 +163,18 @@ and a figure over several runs is the worst of the mismatch samples.
    * - LO feedthrough before calibration (printed beside the row lo_feedthrough) (``lo_feedthrough_precal``)
      - printed (stretch)
      - dBc
-     - -28.93 (3 runs)
-     - -28.79 (3 runs)
-     - -29.12 (3 runs)
-     - -28.11 (3 runs)
+     - -29.19 (3 runs)
+     - -28.95 (3 runs)
+     - -29.04 (3 runs)
+     - -28.67 (3 runs)
      - measured on the schematic (stretch)
    * - LO feedthrough after calibration (stretch) (``lo_feedthrough_stretch``)
      - <= -35 (stretch)
      - dBc
-     - -36.06 (3 runs)
-     - -35.44 (3 runs)
-     - -31.75 (3 runs)
-     - -44.52 (3 runs)
+     - -47.53 (3 runs)
+     - -38.25 (3 runs)
+     - -31.94 (3 runs)
+     - -51.4 (3 runs)
      - missed on the schematic (stretch)
    * - Conversion gain (stretch) (``conversion_gain_stretch``)
      - >= -8 (stretch)
@@ -305,7 +305,7 @@ and a figure over several runs is the worst of the mismatch samples.
      - 51
      - met on the schematic
 
-Configuration ``mixer`` (the CI run of commit 4fd9f46 on 2026-12-24). A dash marks a corner where the row is not run,
+Configuration ``mixer`` (the CI run of commit dab223a on 2026-12-24). A dash marks a corner where the row is not run,
 and a figure over several runs is the worst of the mismatch samples.
 
 .. list-table::
@@ -323,13 +323,13 @@ and a figure over several runs is the worst of the mismatch samples.
    * - Conversion gain to the 4.5 GHz sideband, mixer extracted (``conversion_gain``)
      - >= -12
      - dB
-     - -8.062
-     - -7.467
-     - -9.344
-     - -4.913
+     - -7.631
+     - -7.008
+     - -8.903
+     - -4.555
      - met
 
-Configuration ``dac`` (the CI run of commit 4fd9f46 on 2026-12-24). A dash marks a corner where the row is not run,
+Configuration ``dac`` (the CI run of commit dab223a on 2026-12-24). A dash marks a corner where the row is not run,
 and a figure over several runs is the worst of the mismatch samples.
 
 .. list-table::
@@ -348,12 +348,12 @@ and a figure over several runs is the worst of the mismatch samples.
      - >= 13.5
      - mV
      - 20.72
-     - 19.93
-     - 20.89
-     - 20.39
+     - 20.27
+     - 21.17
+     - 20.05
      - met
 
-Configuration ``sense`` (the CI run of commit 4fd9f46 on 2026-12-24). A dash marks a corner where the row is not run,
+Configuration ``sense`` (the CI run of commit dab223a on 2026-12-24). A dash marks a corner where the row is not run,
 and a figure over several runs is the worst of the mismatch samples.
 
 .. list-table::
@@ -371,21 +371,21 @@ and a figure over several runs is the worst of the mismatch samples.
    * - Sense output settles to 1/32 of a 16-LSB code step, sense mixer extracted (``sense_settling``)
      - <= 8
      - cycles
-     - 1.87
-     - 2.34
-     - 2.584
-     - 1.372
+     - 2.154
+     - 2.457
+     - 2.745
+     - 1.71
      - met
    * - Sense output settles to 1/64 of a 16-LSB code step within a slot's auto-zero (``sense_slot_settling``)
      - <= 5
      - cycles
-     - 2.163
-     - 2.715
-     - 2.997
-     - 1.582
+     - 2.462
+     - 2.836
+     - 3.168
+     - 1.933
      - met
 
-Configuration ``comparator`` (the CI run of commit 4fd9f46 on 2026-12-24). A dash marks a corner where the row is not run,
+Configuration ``comparator`` (the CI run of commit dab223a on 2026-12-24). A dash marks a corner where the row is not run,
 and a figure over several runs is the worst of the mismatch samples.
 
 .. list-table::
@@ -400,7 +400,7 @@ and a figure over several runs is the worst of the mismatch samples.
      - ss_hot
      - ff_cold
      - Status
-   * - Wrong decisions of preamp and comparator at +/-0.35 and +/-5 mV, comparator extracted (``comparator_decisions``)
+   * - Wrong decisions of preamp and comparator at +/-0.35 and +/-5 mV, comparator and preamp extracted (``comparator_decisions``)
      - <= 0
      - decisions
      - 0
@@ -409,7 +409,7 @@ and a figure over several runs is the worst of the mismatch samples.
      - 0
      - met
 
-Configuration ``bias`` (the CI run of commit 4fd9f46 on 2026-12-24). A dash marks a corner where the row is not run,
+Configuration ``bias`` (the CI run of commit dab223a on 2026-12-24). A dash marks a corner where the row is not run,
 and a figure over several runs is the worst of the mismatch samples.
 
 .. list-table::
@@ -433,7 +433,7 @@ and a figure over several runs is the worst of the mismatch samples.
      - 30.22
      - met
 
-Configuration ``preamp`` (the CI run of commit 4fd9f46 on 2026-12-24). A dash marks a corner where the row is not run,
+Configuration ``preamp`` (the CI run of commit dab223a on 2026-12-24). A dash marks a corner where the row is not run,
 and a figure over several runs is the worst of the mismatch samples.
 
 .. list-table::
@@ -457,7 +457,7 @@ and a figure over several runs is the worst of the mismatch samples.
      - 112.1
      - met
 
-Configuration ``macro`` (the CI run of commit 4fd9f46 on 2026-12-24). A dash marks a corner where the row is not run,
+Configuration ``macro`` (the CI run of commit dab223a on 2026-12-24). A dash marks a corner where the row is not run,
 and a figure over several runs is the worst of the mismatch samples.
 
 .. list-table::
@@ -476,12 +476,12 @@ and a figure over several runs is the worst of the mismatch samples.
      - >= -12
      - dB
      - -7.585
-     - -7.004
+     - -7.003
      - -8.88
      - -4.515
      - met
 
-Figures printed by the ``model`` bench of ``caeltone`` (the CI run of commit 4fd9f46 on 2026-12-24).
+Figures printed by the ``model`` bench of ``caeltone`` (the CI run of commit dab223a on 2026-12-24).
 
 .. list-table::
    :header-rows: 1
@@ -492,10 +492,10 @@ Figures printed by the ``model`` bench of ``caeltone`` (the CI run of commit 4fd
      - ss_hot
      - ff_cold
    * - ``model_gain_db``
-     - -7.608
-     - -7.058
-     - -8.863
-     - -4.511
+     - -7.607
+     - -7.057
+     - -8.862
+     - -4.51
    * - ``transistor_gain_db``
      - -7.631
      - -7.008
@@ -503,7 +503,7 @@ Figures printed by the ``model`` bench of ``caeltone`` (the CI run of commit 4fd
      - -4.555
    * - ``gain_error_db``
      - 0.02301
-     - 0.04901
+     - 0.049
      - 0.04033
      - 0.04484
    * - ``model_im3_dbc``
@@ -520,7 +520,7 @@ Figures printed by the ``model`` bench of ``caeltone`` (the CI run of commit 4fd
      - 0.4165
      - 0.5571
      - 0.9887
-     - -0.5733
+     - -0.5734
    * - ``model_ft_dbc``
      - -38.6
      - -38.39
@@ -529,7 +529,7 @@ Figures printed by the ``model`` bench of ``caeltone`` (the CI run of commit 4fd
    * - ``switching_lo``
      - 0.5619
      - 0.5593
-     - 0.5433
+     - 0.5434
      - 0.5921
    * - ``switching_mean``
      - 0.6108

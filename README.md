@@ -42,10 +42,11 @@ driver must centre its outputs on vcm, which the replica bias sets.
 ## 2. Results
 
 Every figure below comes from one `.ci/run` on a clean clone of commit
-4fd9f46 on 2026-12-24 (empty HOME, CI=true, run alone on the machine),
+dab223a on 2026-12-24 (empty HOME, CI=true, run alone on the machine),
 which ran `signoff run` whole on each configuration in `signoff/`. Every
-block is simulated from its extracted layout (capacitance only) in every
-configuration that lists its layout, and the kit's standard cells of the
+drawn block is simulated from its extracted layout (capacitance only, with
+its parallel fingers merged into one instance each) in every configuration,
+and the kit's standard cells of the
 testbenches from their schematics, which is why signoff still says "met on
 the schematic" for most rows. The datasheet (`doc/datasheet.rst`) gives
 every row at every corner, and CI prints the whole tables
@@ -59,8 +60,8 @@ figures.
 | main_typical (system gain, tt) | at least -12 dB | -7.57 dB | tt |
 | main (system gain) | at least -12 dB | -8.82 dB (-4.50 dB at ff_cold) | ss_hot |
 | conversion_gain (upconvert) | at least -12 dB | -8.90 dB (-4.56 dB at ff_cold) | ss_hot |
-| lo_feedthrough, 16 runs | at most -25 dBc | -31.7 dBc | ss_hot sample 1 |
-| lo_feedthrough_precal (printed) | | -28.1 dBc | ff_cold sample 2 |
+| lo_feedthrough, 16 runs | at most -25 dBc | -31.9 dBc | ss_hot sample 1 |
+| lo_feedthrough_precal (printed) | | -28.7 dBc | ff_cold sample 3 |
 | calibration_cycles | at most 48 | 45 | every run |
 | supply_current | at most 3 mA | 1.45 mA | tt |
 | lo_plus_3fbb | at most -30 dBc | -42.9 dBc | ff_cold |
@@ -81,9 +82,9 @@ figures.
 
 The stretch row on conversion gain is missed at ss_hot (-8.90 dB against
 -8 dB). Feedthrough after calibration misses its stretch row of -35 dBc in
-ss_hot sample 1 (-31.7 dBc) and meets it in the other 11 mismatch samples.
-With bias and preamp drawn, their extractions change the mismatch draws of
-every sample, and the note on the feedthrough stretch draws shows that the
+ss_hot sample 1 (-31.9 dBc at code 37) and meets it in the other 11
+mismatch samples. Each change to the extracted netlists changes the
+mismatch draws of every sample, and the note on the feedthrough stretch draws shows that the
 sense path itself puts up to about one LSB between its null and the
 antenna's. The model's LO+3fbb lies within 1 dB of the transistors' at the
 four corners.
@@ -92,17 +93,17 @@ The drawn blocks and their own configurations give the following figures.
 
 | Cell | Own or locked row | Worst figure | Where | Area | DRC, LVS |
 |---|---|---|---|---|---|
-| mixer | conversion_gain, at least -12 dB | -9.34 dB | ss_hot | 2388 um2 | clean, matched |
+| mixer | conversion_gain, at least -12 dB | -8.90 dB | ss_hot | 2388 um2 | clean, matched |
 | bias (own) | bias_start_up, at most 80 ns | 54.9 ns | ss_cold | 7210 um2 | clean, matched |
-| dac | dac_span, at least 13.5 mV | 19.93 mV | ss_cold | 4551 um2 | clean, matched |
-| sense | sense_settling, at most 8 cycles | 2.58 | ss_hot | 3577 um2 | clean, matched |
-| sense (own) | sense_slot_settling, at most 5 cycles | 3.00 | ss_hot | | |
+| dac | dac_span, at least 13.5 mV | 20.05 mV | ff_cold | 4551 um2 | clean, matched |
+| sense | sense_settling, at most 8 cycles | 2.75 | ss_hot | 3577 um2 | clean, matched |
+| sense (own) | sense_slot_settling, at most 5 cycles | 3.17 | ss_hot | | |
 | preamp (own) | preamp_loop_margin, at least 60 deg | 110.3 deg | ss_hot | 6205 um2 | clean, matched |
 | comparator (own) | comparator_decisions, at most 0 | 0 | every corner | 532 um2 | clean, matched |
 | caeltone macro (own) | macro_conversion_gain, at least -12 dB | -8.88 dB | ss_hot | 221 by 224 um | clean, matched, LEF |
 
-In the mixer's own configuration the blocks around it are schematics, so
-its gain differs from the top-level one. The macro's own row runs the
+Each block's configuration simulates the blocks around it extracted too,
+so the mixer's gain equals the top-level one. The macro's own row runs the
 upconvert bench on the extracted macro, wiring between blocks included
 (-7.58 dB at tt against -7.63 dB for the blocks alone). Its system bench at
 tt, outside CI (`make macro`, `doc/macro_runs.md`), calibrates to code 33
@@ -134,12 +135,15 @@ crossings`, 2026-12-23, with bias and preamp then from their schematics),
 where every row held, conversion gain reading -9.17 dB at its worst (tt at
 125 C), the PSD -41.78 dBm/MHz (ff, 1.98 V, -40 C, passives high) and the
 sense output per LSB 0.37 mV (ss, 1.62 V, -40 C, passives low). The whole
-check took 3914 s on 8 cores, against the 30-minute aim (open item
-ci-time; 2240 s in the CI run of 2e7e9d3 with bias and preamp from their
-schematics). The extracted bias and preamp carry every finger and strip as
-a device of its own, and a system run now takes 643 to 918 s against 375
-to 476 s. CI prints the run time of each bench at each corner. All eight
-configurations ended SIGNOFF PASS.
+check took 1131 s on 8 cores (the whole `.ci/run` 1151 s), within the
+30-minute aim, against 3914 s in the CI run of 4fd9f46. Merging the
+extracted fingers took a system run from 643 to 918 s to 204 to 284 s, and
+the block configurations now run beside the top-level one; the note on
+extracted fingers and run time gives the measurements. CI prints the run
+time of each bench at each corner and the core-seconds of all runs (8642,
+which counts the three fault runs' enclosing commands, about 105 s, as
+well as the runs inside them). All eight configurations ended SIGNOFF
+PASS.
 
 ## 3. Running it
 

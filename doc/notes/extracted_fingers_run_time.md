@@ -69,3 +69,16 @@ The three system runs at ss_hot with mismatch on the reduced netlists
 176 to 184 s each and ended at codes 29 to 37, with -49.3 to -31.9 dBc
 after calibration, sample 1 again missing the -35 dBc stretch row as it
 did on Magic's netlists (-31.7 dBc in the CI run of 4fd9f46).
+
+## In CI
+
+In the CI run of dab223a, which ran alone on a clean clone with the block
+configurations beside the top-level one, the whole check took 1131 s on 8
+cores (3914 s in the CI run of 4fd9f46). The 16 system runs took 204 to
+284 s each, the recal runs 252 to 277 s, chain 153 to 162 s, sense 139 to
+148 s and startup 90 to 93 s, and the block configurations ended about
+ten minutes after the start while the top-level one took the whole
+check. The runs took 8642 core-seconds as CI printed them, a figure that
+counts the three fault runs' enclosing commands (about 105 s) as well as
+the runs inside them. Every row held; the stretch rows read as in the
+note on the feedthrough stretch draws.

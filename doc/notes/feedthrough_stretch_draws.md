@@ -68,3 +68,12 @@ expand. ss_hot sample 1 ended at mid-code with -31.7 dBc, where the
 feedthrough read -31.6 dBc before calibration, so the search kept the code
 that it started from and the sense path's null lay about one LSB from the
 antenna's. The other 11 samples ended at -35.4 dBc or lower.
+
+## 3. Fingers merged
+
+In the CI run of dab223a every drawn block was simulated with its parallel
+fingers merged into one instance each (note on extracted fingers and run
+time), so every sample drew again. ss_hot sample 1 ended at code 37 with
+-31.94 dBc after calibration, against -29.76 dBc before it, and the other
+11 samples at -38.2 dBc or lower (ss_hot samples 2 and 3 at codes 29 and 30
+with -49.3 and -39.2 dBc). The binding row of -25 dBc held in all 12.
