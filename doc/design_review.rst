@@ -20,7 +20,11 @@ which the model bench showed to be needed, was reviewed by one more
 reviewer who had no part in it, by hand calculation on the locked package
 model (G2 and G3). The built specification was then read and run on a
 clean clone, and the plan for work beyond it was checked by one more
-reviewer by reading and hand calculation (H1 to H7). The table below gives each failing case, its
+reviewer by reading and hand calculation (H1 to H7). After every block and
+the macro were drawn, the system bench was run on the extracted macro at
+the four corners, and the plan for work beyond it (Caeltone architecture
+changes, section 10) was checked by one more reviewer by reading and hand
+calculation (J0 to J4). The table below gives each failing case, its
 severity, the fix or the reason for none, and the test or run that covers
 it. Rows that name a run at one corner only are still open at the other
 corners in ``signoff/pending``.
@@ -368,3 +372,75 @@ corners in ``signoff/pending``.
        check took 1131 s, within 30 minutes, so the open item ci-time is
        closed.
      - The CI log of that run.
+   * - J0
+     - With nominal devices the search on the extracted macro ends at code
+       33 at tt and ss_cold and at code 34 at ss_hot, where it turns
+       -56.9 dBc before calibration into -32.4 dBc after it. In the three
+       locked samples at ss_hot it ends at codes 36, 31 and 36 with -31.2,
+       -36.6 and -31.5 dBc. CI signs the calibration off on the blocks
+       extracted one by one and does not see it.
+     - Serious
+     - Open. The top-level testbenches are to simulate the extracted
+       macro, so that the binding and stretch rows judge it, and the sense
+       path is to be chopped (J1 to J3). Neither is built: CI still runs
+       the top level from its schematic with the blocks extracted, and
+       the only calibration on the macro here is ``make macro``'s system
+       run at tt (code 33, -38.2 dBc).
+     - Rows lo_feedthrough and lo_feedthrough_stretch on the macro at
+       every corner and sample, once the top level simulates it; a
+       sense-null row on the chopped sense path.
+   * - J1
+     - A chopper sized by its on-resistance (about 16 um for 160 ohm at
+       ss_hot) hangs about 28 fF on each switch input against the 50 fF
+       coupling MIM, so the 4 GHz transfer falls from 0.79 to 0.42,
+       sense_per_lsb from 0.494 to about 0.26 mV and the sense phase to
+       about -5 deg.
+     - Serious
+     - Not built yet. The chopped sense path is to size its chopper by
+       the transfer and phase that it leaves (a coupling MIM near 100 fF
+       with a chopper of 4 to 8 um), as Caeltone architecture changes,
+       section 10.1, describes.
+     - To come with the chopped sense path: the sense bench's per-LSB
+       output and phase in each chopper state at every corner, and
+       sense_per_lsb on the chopped difference.
+   * - J2
+     - Keeping the filter's time constant by shrinking the storage to
+       0.25 pF a side leaves about 0.49 mV rms of kT/C referred to the
+       sense output, one LSB against the chain budget of 0.3 mV, which no
+       transient run shows.
+     - Moderate
+     - Not built yet. The chopped sense path is to keep about 1 pF of
+       storage and win the time constant back in the filter's
+       resistance, with kT/C of both samples and the filter's noise
+       sampled twice in the chain budget, as an estimate from .noise.
+     - To come with the chopped sense path: the design note's noise
+       estimate, and the chain's decision and settling rows.
+   * - J3
+     - A sense-null row on one chopper state still reads the sense path's
+       offset, two to four LSB at ss_hot on the macro, so it fails however
+       well the chopper works and never tests it.
+     - Moderate
+     - Not built yet. The sense testbench of the chopped path is to read
+       the output in the second state less the output in the first, each
+       at its strobe time, and take sense_per_lsb and the null from that
+       difference.
+     - To come with the chopped sense path: the sense-null row at every
+       corner.
+   * - J4
+     - The top-level runs alone were 14,560 core-seconds, at least 1,820 s
+       on 8 cores before the faults, the model, the flow and the analog
+       configurations, and runs on the extracted macro take about 15%
+       longer.
+     - Moderate
+     - Mended for the top level as it is run today. Each drawn block's
+       extraction has its parallel fingers merged and its shorted dummies
+       dropped (a system run at tt 181 s against 480 s, figures equal to
+       four digits), and the block configurations run beside the top
+       level. The note on core-seconds gives every bench's figure at every
+       corner and a target for each with the macro at the top level
+       (9,427 core-seconds, about 1,260 s). The macro at the top level is
+       not run in CI yet.
+     - The CI run of dab223a, alone on a clean clone: the check took
+       1131 s, and CI printed the run time of each bench at each corner
+       and the core-seconds of all runs (8642, of which 109 s are the
+       fault runs' enclosing commands).
