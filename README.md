@@ -114,8 +114,9 @@ the mend. Five planted faults stand in the configurations, and each fails
 its item: a slip in the bias (the replica at half width in the schematic
 and the layout alike, caught by psd_peak through the model) and a logic
 slip in the search (the strobe a cycle early, caught by the logic bench)
-in `signoff/caeltone.toml`, a circuit slip (the nb reference at twice its
-width, caught by the span bench) and a layout slip (the DAC's unit map
+in `signoff/caeltone.toml`, a slip in the bias (the nb reference at twice
+its width in the schematic and the layout alike, caught by the span bench)
+and a layout slip (the DAC's unit map
 with half the MSB units, caught by LVS) in `signoff/dac.toml`, and a
 layout slip in the comparator (one drain strip of the input pair on the
 wrong side, caught by LVS) in `signoff/comparator.toml`. The layouts are
