@@ -81,12 +81,13 @@ test:
 # the order of CONFIGS once all have ended.
 TOP_CORES   := 8
 BLOCK_CORES := 2
+TOP_NAME    := $(notdir $(basename $(CONFIG)))
 
 check: all test
 	@rm -rf build/check && mkdir -p build/check
 	@echo "== signoff run $(CONFIG) on $(TOP_CORES) cores, beside the block configurations on $(BLOCK_CORES)"
-	@{ signoff run -j $(TOP_CORES) $(CONFIG) > build/check/$(notdir $(basename $(CONFIG))).log 2>&1; \
-	   echo $$? > build/check/$(notdir $(basename $(CONFIG))).rc; } & \
+	@{ signoff run -j $(TOP_CORES) $(CONFIG) > build/check/$(TOP_NAME).log 2>&1; \
+	   echo $$? > build/check/$(TOP_NAME).rc; } & \
 	for config in $(filter-out $(CONFIG),$(CONFIGS)); do \
 	  name=$$(basename $$config .toml); \
 	  signoff run -j $(BLOCK_CORES) $$config > build/check/$$name.log 2>&1; \
