@@ -29,7 +29,7 @@ def params(words):
 # Known answers
 # ============================================================================
 
-def test_fingers_in_both_orientations_merge_with_sides_summed():
+def test_fingers_in_both_orientations_merge_with_sides_averaged_per_finger():
     netlist = (HEAD
                + fet("X0", "a", "g", "vss", ad=0.1, as_=0.3, pd=1.0, ps=3.0)
                + fet("X1", "vss", "g", "a", ad=0.5, as_=0.7, pd=5.0, ps=7.0)
