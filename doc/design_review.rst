@@ -442,5 +442,6 @@ corners in ``signoff/pending``.
        not run in CI yet.
      - The CI run of dab223a, alone on a clean clone: the check took
        1131 s, and CI printed the run time of each bench at each corner
-       and the core-seconds of all runs (8642, of which 109 s are the
-       fault runs' enclosing commands).
+       and the core-seconds of all runs (8528, counted without the fault
+       runs' enclosing commands). A second run in the working tree of
+       e55802d took 1186 s.

@@ -141,10 +141,14 @@ check took 1131 s on 8 cores (the whole `.ci/run` 1151 s), within the
 extracted fingers took a system run from 643 to 918 s to 204 to 284 s, and
 the block configurations now run beside the top-level one; the note on
 extracted fingers and run time gives the measurements. CI prints the run
-time of each bench at each corner and the core-seconds of all runs (8642,
-which counts the three fault runs' enclosing commands, about 105 s, as
-well as the runs inside them). All eight configurations ended SIGNOFF
-PASS.
+time of each bench at each corner and the core-seconds of all runs (8642
+as that run printed them, counting the three fault runs' enclosing
+commands as well as the runs inside them; 8528 with the script as it is
+now, which leaves such commands out of the sum). All eight configurations
+ended SIGNOFF PASS. A second `.ci/run` in the working tree of e55802d,
+alone, exited 0 with every configuration SIGNOFF PASS and every values.csv
+byte-identical to dab223a's; its check took 1186 s and its runs 9404
+core-seconds.
 
 ## 3. Running it
 

@@ -43,9 +43,18 @@ bench's own sub-runs, which are counted by their wall time too.
 | block configurations | faults, DRC, LVS, pex, cells | | | | | 145 |
 | all | | | | | | 8533 |
 
-The run-time table that CI prints sums to 8642 core-seconds, because it
-also counts the three fault runs' enclosing commands (109 s in all), whose
-runs stand in the table on their own. The check took 1131 s, so the runs
+The run-time table that the CI run of dab223a printed summed to 8642
+core-seconds, because it also counted the fault runs' enclosing commands,
+whose runs stand in the table on their own; scripts/runtimes.py now leaves
+a command that holds runs in folders below its own out of the sum, and
+gives 8528 for that run. The table above (8533) leaves out every command
+in a fault's own folder, its build among them, and keeps the cell checks
+whole; the script keeps the builds and leaves out the cell checks'
+commands that hold a netlist match in a folder below them. The two differ
+by 5 s. A second run of .ci/run, in
+the working tree of e55802d and alone, took 1186 s for the check and 9404
+core-seconds, about a tenth more than the first, with every figure the
+same. The check took 1131 s, so the runs
 kept 7.5 cores busy on average. The system bench alone is 45% of the
 core-seconds; the block configurations ended about ten minutes after the
 start, beside the top level.

@@ -78,7 +78,7 @@ cores (3914 s in the CI run of 4fd9f46). The 16 system runs took 204 to
 284 s each, the recal runs 252 to 277 s, chain 153 to 162 s, sense 139 to
 148 s and startup 90 to 93 s, and the block configurations ended about
 ten minutes after the start while the top-level one took the whole
-check. The runs took 8642 core-seconds as CI printed them, a figure that
-counts the three fault runs' enclosing commands (about 105 s) as well as
-the runs inside them. Every row held; the stretch rows read as in the
+check. The runs took 8528 core-seconds (8642 as that run printed them,
+before the run-time script stopped counting the fault runs' enclosing
+commands beside the runs inside them). Every row held; the stretch rows read as in the
 note on the feedthrough stretch draws.
