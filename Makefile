@@ -140,13 +140,22 @@ crossings: all
 # Extracted macro, outside CI
 # ============================================================================
 
-# The upconvert bench at the four corners and the crossings, and the system
-# bench at tt, on the extracted macro, collected in doc/macro_runs.md. The
-# system bench probes nodes inside the mixer and the sense, which the flat
-# extraction names xmixer_tail, xsense_xp and so on, so it runs from a copy
-# with those names and its includes moved to the copy's folder.
+# On the extracted macro, wiring between blocks included: the upconvert
+# bench at the four corners and the crossings; the system bench with nominal
+# devices at the four corners and at ss, 1.98 V, 125 C with passives high,
+# with three fixed-seed mismatch samples at the four corners and with nine
+# at ss, 1.98 V, 125 C; and the recal bench at the four corners. All are
+# collected in doc/macro_runs.md, with a table for each system run of the
+# code found, the code that nulls the antenna and the feedthrough before
+# (code 32) and after calibration. The system bench probes nodes inside the
+# mixer and the sense, which the flat extraction names xmixer_tail,
+# xsense_xp and so on, so it runs from a copy with those names and its
+# includes moved to the copy's folder.
 MACRO_CONFIG  := crossings/macro.toml
 MACRO_CORNERS := tt,ss_cold,ss_hot,ff_cold,$(CROSS_CORNERS)
+MACRO_FOUR    := tt,ss_cold,ss_hot,ff_cold
+MACRO_SYSTEM  := $(MACRO_FOUR),ss_hot_1v98
+MACRO_FIGURES := code_final null_code code_gap ft_precal_dbc ft_dbc
 
 macro: all
 	rm -rf build/macro
@@ -156,19 +165,28 @@ macro: all
 	    -e 's/xdut\.x\(mixer\|sense\)\./xdut.x\1_/g' benches/system.sp > build/macro/system.sp
 	{ echo "# Extracted macro runs"; echo; \
 	  echo "Written by make macro on $$(date +%F), with the macro caeltone extracted"; \
-	  echo "from its layout, wiring between blocks included, and nominal devices."; \
+	  echo "from its layout, wiring between blocks included."; \
 	  echo; } > doc/macro_runs.md
-	for run in "upconvert $(MACRO_CORNERS)" "system tt"; do \
+	for run in "upconvert upconvert $(MACRO_CORNERS) 0" "system system $(MACRO_SYSTEM) 0" \
+	           "system_samples system $(MACRO_FOUR) 3" "system_high_supply system ss_hot_1v98 9" \
+	           "recal recal $(MACRO_FOUR) 0"; do \
 	  set -- $$run; \
-	  signoff sim $(MACRO_CONFIG) $$1 --corner $$2 --samples 0 \
+	  signoff sim $(MACRO_CONFIG) $$2 --corner $$3 --samples $$4 \
 	    --out build/macro/$$1 > build/macro/$$1.log 2>&1; \
 	  status=$$?; \
 	  { echo "## $$1"; echo; \
-	    echo "signoff sim $(MACRO_CONFIG) $$1 --corner $$2 --samples 0, exit status $$status."; echo; \
+	    echo "signoff sim $(MACRO_CONFIG) $$2 --corner $$3 --samples $$4, exit status $$status."; echo; \
 	    cat build/macro/$$1/spec/table.md 2>/dev/null \
 	      || echo "No table was written. The log is build/macro/$$1.log."; \
-	    echo; echo "Figures printed at each corner:"; echo; echo '```'; \
-	    grep "^$$1 " build/macro/$$1.log | fold -w 78 -s; \
+	    echo; \
+	    if [ $$2 = system ]; then \
+	      echo "Each run's figures, from its logs:"; echo; \
+	      $(PYTHON) -B scripts/run_table.py build/macro/$$1/spec/system $(MACRO_FIGURES) \
+	        || echo "No run folder was found."; \
+	      echo; \
+	    fi; \
+	    echo "Figures printed by signoff sim:"; echo; echo '```'; \
+	    grep "^$$2 " build/macro/$$1.log | fold -w 78 -s; \
 	    echo '```'; echo; } >> doc/macro_runs.md; \
 	done
 

@@ -12,7 +12,8 @@
 .param tramp   = 10n
 .param trel    = 93.3n
 .param ttone   = 1000n
-.param tstop   = 1040n
+.param tnull   = 1040n
+.param tstop   = 1120n
 
 * ============================================================================
 * Supplies and references
@@ -71,13 +72,26 @@ adrive  [d5_l d4_l d3_l d2_l d1_l d0_l sense_en_l az_l strobe_l done_l]
 .model to_analog  dac_bridge  out_low=0 out_high={vdd} out_undef={vdd/2}
 +                             input_load=1f t_rise=100p t_fall=100p
 
+* After the window of the figures the code lines leave the search and read
+* 32 from tnull, then 40 from tnull + 40 ns, the tone still running. The
+* post script finds the code that nulls the antenna's 4 GHz line from the
+* two, and how far the search ended from it.
+vheld held  0 pwl(0 0 {tnull} 0 {tnull+0.2n} 1)
+vhigh high  0 pwl(0 0 {tnull+40n} 0 {tnull+40.2n} 1)
+bsd5  d5_s  0 v = v(d5_r)*(1 - v(held)) + {vdd}*v(held)
+bsd4  d4_s  0 v = v(d4_r)*(1 - v(held))
+bsd3  d3_s  0 v = v(d3_r)*(1 - v(held)) + {vdd}*v(high)
+bsd2  d2_s  0 v = v(d2_r)*(1 - v(held))
+bsd1  d1_s  0 v = v(d1_r)*(1 - v(held))
+bsd0  d0_s  0 v = v(d0_r)*(1 - v(held))
+
 * output drivers
-xbd5  d5_r        0  0  vdd  vdd  d5        sky130_fd_sc_hd__buf_2
-xbd4  d4_r        0  0  vdd  vdd  d4        sky130_fd_sc_hd__buf_2
-xbd3  d3_r        0  0  vdd  vdd  d3        sky130_fd_sc_hd__buf_2
-xbd2  d2_r        0  0  vdd  vdd  d2        sky130_fd_sc_hd__buf_2
-xbd1  d1_r        0  0  vdd  vdd  d1        sky130_fd_sc_hd__buf_2
-xbd0  d0_r        0  0  vdd  vdd  d0        sky130_fd_sc_hd__buf_2
+xbd5  d5_s        0  0  vdd  vdd  d5        sky130_fd_sc_hd__buf_2
+xbd4  d4_s        0  0  vdd  vdd  d4        sky130_fd_sc_hd__buf_2
+xbd3  d3_s        0  0  vdd  vdd  d3        sky130_fd_sc_hd__buf_2
+xbd2  d2_s        0  0  vdd  vdd  d2        sky130_fd_sc_hd__buf_2
+xbd1  d1_s        0  0  vdd  vdd  d1        sky130_fd_sc_hd__buf_2
+xbd0  d0_s        0  0  vdd  vdd  d0        sky130_fd_sc_hd__buf_2
 xbse  sense_en_r  0  0  vdd  vdd  sense_en  sky130_fd_sc_hd__buf_2
 xbaz  az_r        0  0  vdd  vdd  az        sky130_fd_sc_hd__buf_2
 xbst  strobe_r    0  0  vdd  vdd  strobe    sky130_fd_sc_hd__buf_2
@@ -135,15 +149,16 @@ save v(lo) v(sense_en) v(xdut.xsense.xp) v(xdut.xsense.xn)
 save v(xdut.xsense.mp) v(xdut.xsense.mn) v(xdut.xsense.filter_p) v(xdut.xsense.filter_n)
 run
 
-* spectra for the post script
-let vant  = v(antp) - v(antn)
-let vgate = v(xdut.gp) - v(xdut.gn)
-write system.raw vant vgate
-
-* calibration
+* spectra and code for the post script
 let samples  = length(time)
 let vfinal   = v(vdd)[samples-1]
 let half     = vfinal/2
+let vant  = v(antp) - v(antn)
+let vgate = v(xdut.gp) - v(xdut.gn)
+let code  = (32*v(d5) + 16*v(d4) + 8*v(d3) + 4*v(d2) + 2*v(d1) + v(d0))/vfinal
+write system.raw vant vgate code
+
+* calibration
 meas tran t_release when v(rst_n)=$&half rise=1
 meas tran t_done    when v(done)=$&half  rise=1
 let clk_high = v(clk) gt half

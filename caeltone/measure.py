@@ -57,10 +57,12 @@ def parser():
     upconvert.add_argument("--raw", required=True, help="raw file, relative to SIGNOFF_DIR when that is set")
     upconvert.add_argument("--window", required=True, nargs=2, metavar=("START", "STOP"))
 
-    system = benches.add_parser("system", help="gain_db, ft_dbc, ft_precal_dbc and im3_dbc")
+    system = benches.add_parser("system", help="gain_db, ft_dbc, ft_precal_dbc, im3_dbc, null_code and code_gap")
     system.add_argument("--raw", required=True, help="raw file, relative to SIGNOFF_DIR when that is set")
     system.add_argument("--precal", required=True, nargs=2, metavar=("START", "STOP"))
     system.add_argument("--window", required=True, nargs=2, metavar=("START", "STOP"))
+    system.add_argument("--null", required=True, nargs=4, metavar=("START32", "STOP32", "START40", "STOP40"),
+                        help="windows with the code held at 32 and at 40")
 
     recal = benches.add_parser("recal", help="ft_held_dbc, ft_recal_dbc, gain_db and im3_dbc (windows from tone_on)")
     recal.add_argument("--raw", required=True, help="raw file, relative to SIGNOFF_DIR when that is set")
@@ -117,12 +119,27 @@ def figures(arguments):
         }
 
     precal = window(arguments.precal)
+    low, high = window(arguments.null[:2]), window(arguments.null[2:])
+    null = spectrum.null_code(time, vant, low, high)
     return {
         "gain_db":       spectrum.gain_db(time, vant, vgate, final),
         "ft_dbc":        spectrum.ft_dbc(time, vant, final),
         "ft_precal_dbc": spectrum.ft_precal_dbc(time, vant, precal, final),
         "im3_dbc":       spectrum.im3_dbc(time, vant, final),
+        "null_code":     null,
+        "code_gap":      found_code(time, raw.vector("code"), final) - null,
     }
+
+
+def found_code(time, code, final):
+    """The search's code over the window of the figures, a whole number."""
+    inside = (time >= final[0]) & (time <= final[1])
+    if not inside.any():
+        raise MeasureError("code: no sample in the window")
+    low, high = code[inside].min(), code[inside].max()
+    if round(low) != round(high) or abs(low - round(low)) > 0.1:
+        raise MeasureError(f"code: not one whole code over the window ({low:.3f} to {high:.3f})")
+    return round(low)
 
 
 def main(argv=None):

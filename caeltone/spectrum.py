@@ -53,24 +53,29 @@ def resample(time, values, start, stop, step=STEP):
 # Tone amplitude
 # ============================================================================
 
-def tone_amplitude(time, values, start, stop, frequency):
+def tone_phasor(time, values, start, stop, frequency):
+    """Peak amplitude and phase of one tone, as a complex number, with the
+    phase taken against the window's start."""
     harmonic = frequency / GRID
     if not (round(harmonic) >= 1 and abs(harmonic - round(harmonic)) <= 1e-9):
         raise MeasureError(f"{frequency:.6g} Hz is not on the {GRID / 1e6:g} MHz grid")
     samples = resample(time, values, start, stop)
     cycles = round(harmonic) * round((stop - start) / PERIOD)
 
-    # Single-bin DFT, rectangular window, peak amplitude
+    # Single-bin DFT, rectangular window
     count = len(samples)
     phase = 2 * math.pi * cycles * np.arange(count) / count
-    spectrum_bin = np.dot(samples, np.exp(-1j * phase))
-    amplitude = 2 * abs(spectrum_bin) / count
+    phasor = 2 * np.dot(samples, np.exp(-1j * phase)) / count
 
     # Rounding leaves about 1e-16 of the peak in an empty bin, so a bin below
     # EMPTY_BIN of the peak is returned as exactly zero.
-    if amplitude <= EMPTY_BIN * np.max(np.abs(samples)):
-        return 0.0
-    return amplitude
+    if abs(phasor) <= EMPTY_BIN * np.max(np.abs(samples)):
+        return 0j
+    return complex(phasor)
+
+
+def tone_amplitude(time, values, start, stop, frequency):
+    return abs(tone_phasor(time, values, start, stop, frequency))
 
 
 def ratio_db(numerator, denominator, what):
@@ -107,3 +112,23 @@ def ft_precal_dbc(time, vant, precal, window):
     carrier = tone_amplitude(time, vant, *precal, LO)
     sideband = tone_amplitude(time, vant, *window, SIDEBAND)
     return ratio_db(carrier, sideband, "ft_precal_dbc")
+
+
+def null_code(time, vant, low, high, codes=(32, 40)):
+    """Code that nulls the carrier, from its phasors at two codes.
+
+    The carrier is linear in the code, z(n) = z_low + (n - n_low) s with
+    s = (z_high - z_low) / (n_high - n_low), and the code returned is the n
+    where |z(n)| is least. Both windows must span the same whole number of
+    LO periods from starts a whole number of periods apart, so that their
+    phases compare.
+    """
+    z_low = tone_phasor(time, vant, *low, LO)
+    z_high = tone_phasor(time, vant, *high, LO)
+    periods = (high[0] - low[0]) * LO
+    if abs(periods - round(periods)) > 1e-6:
+        raise MeasureError(f"null windows start {high[0] - low[0]:.6g} s apart, not a whole number of LO periods")
+    step = (z_high - z_low) / (codes[1] - codes[0])
+    if step == 0:
+        raise MeasureError("null_code: the carrier does not change between the two codes")
+    return codes[0] - (z_low * step.conjugate()).real / abs(step) ** 2

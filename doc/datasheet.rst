@@ -877,7 +877,7 @@ The macro's pins face its edges as the following table gives.
      - d5 to d0, sense_en, az, strobe, cmp, iref, vcm, vdd, vss
      - met2, met4 (vdd, vss)
 
-The extraction of the macro adds 2086 fF of wiring, about 320 fF more than
+The extraction of the macro adds 2096 fF of wiring, about 330 fF more than
 the blocks alone. On the fast nets it gives the following loads, against
 the mixer alone.
 
@@ -889,24 +889,35 @@ the mixer alone.
      - Macro (fF)
      - Mixer alone (fF)
    * - outp, outn
-     - 48.8, 48.5
+     - 49.3, 49.0
      - 30.4, 30.4
    * - gp, gn
      - 100.2, 93.8
      - 81.4, 81.2
    * - lo
-     - 28.3
+     - 36.3
      - 5.7
 
 gp carries 6 fF more than gn through the dac's own slice wiring. Coupling
-from lo reads 0.07 fF to outp and 0.18 fF to gp.
+from lo reads 0.14 fF to outp, 0.08 fF to outn and 0.18 fF to gp.
 
-The conversion gain on the extracted macro, from ``signoff/macro.toml`` in
-the CI run named in section 5 and from ``make macro`` on 2026-12-24 at the
-crossings (``doc/macro_runs.md``), is given below beside the blocks alone
-(``signoff/caeltone.toml`` in the same CI run, and ``make crossings`` on
-2026-12-23 at the crossings, with bias and preamp from their schematics
-then).
+The wires that reach the sense path are drawn alike for its two halves or
+shielded, because the search nulls the sense path's output, and anything
+the wiring adds to that output or to the decision on it moves the code.
+lo crosses the sense on metal4 over a vss plate on metal3, with an open
+stub across the east half that mirrors the run across the west half. The
+sense outputs come down to the preamp by risers mirrored about its axis,
+and sp steps onto its pin on metal4 over the preamp's phase lines. az
+leaves the preamp below its outputs, a vdd plate lies between the strobe's
+turn and the op run, and metal4 plates stand between the sense's edges and
+the output runs. The note on wires beside the sense path gives the
+couplings before and after, and the runs.
+
+The conversion gain on the extracted macro, from ``make macro`` on
+2026-12-25 (``doc/macro_runs.md``), is given below beside the blocks alone
+(``signoff/caeltone.toml`` in the CI run named in section 5, and ``make
+crossings`` on 2026-12-23 at the crossings, with bias and preamp from their
+schematics then).
 
 .. list-table::
    :header-rows: 1
@@ -919,13 +930,13 @@ then).
      - -7.58
      - -7.63
    * - ss_cold
-     - -7.00
+     - -7.01
      - -7.01
    * - ss_hot
      - -8.88
      - -8.90
    * - ff_cold
-     - -4.51
+     - -4.52
      - -4.56
    * - ff, 1.62 V, 125 C, passives low
      - -8.83
@@ -940,14 +951,69 @@ then).
      - -9.11
      - -9.17
 
-The system bench at tt on the extracted macro (``make macro`` on
-2026-12-24) calibrates in 45 cycles to code 33, one code above the blocks
-alone (code 32), and leaves -38.2 dBc of feedthrough after calibration
-against -52.7 dBc with the blocks alone, with -59.6 dBc at mid-code
-before it. The gain there is -7.58 dB and the supply current 1.45 mA. The
-first cut of the macro ended at code 26 with -22.5 dBc, because its lo line
-crossed one half of the sense, which then mixed that lo with its own; the
-note on lo across the sense gives the runs that found it and the mend.
+The system bench on the extracted macro (``make macro`` on 2026-12-25,
+``doc/macro_runs.md``) gives the following with nominal devices. After the
+window of its figures the bench holds the code at 32 and then at 40, and
+the code that nulls the antenna's 4 GHz line follows from the two
+phasors; the found code less it is held within one LSB on the macro (row
+macro_calibration_null of ``crossings/macro.toml``). Feedthrough before
+calibration is read at mid-code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Corner
+     - Code
+     - Null
+     - Before (dBc)
+     - After (dBc)
+     - Gain (dB)
+   * - tt
+     - 32
+     - 32.10
+     - -54.0
+     - -53.3
+     - -7.56
+   * - ss_cold
+     - 32
+     - 32.06
+     - -56.6
+     - -55.4
+     - -7.01
+   * - ss_hot
+     - 33
+     - 32.09
+     - -50.4
+     - -39.1
+     - -8.85
+   * - ff_cold
+     - 32
+     - 32.09
+     - -53.4
+     - -57.9
+     - -4.49
+   * - ss, 1.98 V, 125 C, passives high
+     - 33
+     - 32.15
+     - -50.2
+     - -39.5
+     - -8.83
+
+At ss_hot and at ss, 1.98 V, 125 C the search ends 0.9 LSB above the null
+and leaves more feedthrough than it found. Read at each strobe in scratch
+copies of the bench that save the sense and preamp outputs, the sense
+output there crosses zero about 0.4 LSB above the antenna's null during
+the search, and at code 33 it reads +0.25 mV, which the chain still takes
+for a code too low, within the 0.35 mV that the preamp_decisions row
+allows; the blocks alone sit near the same edge (note on wires beside the
+sense path). The same run's three fixed-seed samples at each of the four
+corners end at -37.1 dBc or lower, and its nine at ss, 1.98 V, 125 C at
+-34.0 dBc or lower, against the -25 dBc row; ``doc/macro_runs.md`` gives
+each sample's code and its feedthrough before and after calibration. The
+null is found from codes 32 and 40, so with mismatch a null below 32
+reads only roughly, because the dac's steps across its major carry differ
+from those above it. Calibration takes 45 cycles in every run.
 
 .. image:: layout_caeltone.png
 
@@ -1034,12 +1100,15 @@ window, the PSD margin and the feedthrough stretch.
        one LSB between its null and the antenna's (section 6). Chopping the
        sense inputs is not built.
    * - Feedthrough on the macro
-     - The system bench at tt on the extracted macro ends one code off the
-       blocks alone, at -38.2 dBc against the -25 dBc row. The remaining
-       code is not traced, and the macro's system bench is run at tt only,
-       outside CI.
+     - With nominal devices the search on the extracted macro ends within
+       one LSB of the antenna's null at the four corners and at ss, 1.98 V,
+       125 C, but 0.9 LSB above it at ss_hot and there, where it leaves
+       more feedthrough than it found (-39.1 dBc after calibration against
+       -50.4 dBc before it at ss_hot, ``make macro`` on 2026-12-25). These
+       runs are outside CI, whose top level is the schematic with the
+       blocks extracted alone.
    * - Sense outputs in the macro
-     - The sense outputs (sp, sn) run about 150 and 210 um to the preamp
+     - The sense outputs (sp, sn) run about 170 and 190 um to the preamp
        in the macro, on filtered nodes that no row judges apart from the
        calibration itself.
    * - Storage plates

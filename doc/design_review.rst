@@ -380,15 +380,14 @@ corners in ``signoff/pending``.
        -36.6 and -31.5 dBc. CI signs the calibration off on the blocks
        extracted one by one and does not see it.
      - Serious
-     - Open. The top-level testbenches are to simulate the extracted
-       macro, so that the binding and stretch rows judge it, and the sense
-       path is to be chopped (J1 to J3). Neither is built: CI still runs
-       the top level from its schematic with the blocks extracted, and
-       the only calibration on the macro here is ``make macro``'s system
-       run at tt (code 33, -38.2 dBc).
-     - Rows lo_feedthrough and lo_feedthrough_stretch on the macro at
-       every corner and sample, once the top level simulates it; a
-       sense-null row on the chopped sense path.
+     - Mended in part: the wires reaching the sense path and chain are
+       drawn alike or shielded, and the search ends within one LSB of the
+       antenna's null. The macro is not in CI; chopping (J1 to J3) is not
+       built.
+     - ``make macro`` on 2026-12-25: row macro_calibration_null at the four
+       corners and at ss, 1.98 V, 125 C, and macro_lo_feedthrough and
+       macro_lo_feedthrough_high_supply in 21 fixed-seed samples
+       (``doc/macro_runs.md``).
    * - J1
      - A chopper sized by its on-resistance (about 16 um for 160 ohm at
        ss_hot) hangs about 28 fF on each switch input against the 50 fF

@@ -64,6 +64,8 @@ TRUNK_TOP  = 205.0
 VSS_SENSE  = (186.0, 189.0)
 VSS_WEST   = (-36.0, -33.0)     # metal4 up to the west edge of the sense plate
 VDD_SENSE  = (176.25, 178.25)
+SENSE_PLATE_X   = (25.3, 25.8)  # metal4 between the sense's edges and the output runs
+SENSE_PLATE_TOP = 201.0
 VDD_DAC    = (95.5, 97.0)
 VSS_EAST   = (86.0, 91.0)       # metal3 straps to the east blocks
 VDD_EAST   = (93.0, 98.0)
@@ -95,20 +97,21 @@ EN_JOG     = (150.0, 150.6)
 STROBE_X   = 148.6
 CMP_TURN   = 100.0
 AZ_X       = 147.6
+AZ_Y       = (120.6, 121.0)     # az east below the preamp's outputs
 
 # sense outputs to the preamp, crossed over: sn to its sp, sp to its sn
 FAR_TRACK    = (-sense.EDGE + 1.05, -4.65, sense.EDGE - 1.05, -4.15)   # sense rows of sp and sn
 SENSE_TAP    = 10.0             # on the far rows, either side of the axis
 SP_Y         = (219.2, 219.8)
 SN_Y         = (221.2, 221.8)
-SP_X         = (124.0, 124.6)   # down the east side of the preamp
-SN_X         = (58.0, 58.6)     # down the west side
+SN_X         = (58.8, 59.4)     # down the west side of the preamp
+SP_X         = (2 * PREAMP_AT[0] - SN_X[1], 2 * PREAMP_AT[0] - SN_X[0])   # its mirror on the east
 PREAMP_NB_X  = (56.0, 56.4)
 PREAMP_VSS_X = (59.4, 61.4)
 PREAMP_VDD_X = (122.1, 123.6)
 PREAMP_EN_X  = (61.0, 61.5)
 OP_RISE_X    = (122.6, 123.0)
-OP_Y         = (136.2, 136.6)
+OP_Y         = (137.7, 138.1)
 COMP_TOP     = (134.2, 134.8)   # metal4 down to the comparator inputs
 
 # via pads on the preamp's own lines, in its coordinates
@@ -235,30 +238,37 @@ def local_oscillator(top, mix, sensor):
     box(top, "m2", gate[0], LO_Y[0], gate[0] + 0.8, gate[3])
     label(top, "m2", (WEST, LO_Y[0], WEST + 1.0, LO_Y[1]), "lo")
 
-    # The sense takes lo on the axis, below its switch pair. The stub runs
-    # further from the switches before it rises to metal3, which is free
-    # across the sense between its resistor heads and its coupling MIMs.
+    # The sense takes lo on the axis, below its switch pair. Across the sense
+    # lo runs on metal4 over a vss shield on metal3, which is free between
+    # the sense's resistor heads and its coupling MIMs, so that the heads and
+    # lines of xp, xn, filter_p and filter_n below see the shield and not lo.
+    # The line across the west half is mirrored by an open stub across the
+    # east half, short of the sense_en riser.
     switch = sensor.pin("lo")
     box(top, "m2", switch[0], switch[1], switch[2], LO_SENSE[1])
-    via_stack(top, (-0.2, LO_SENSE[0], 0.2, LO_SENSE[1]), "m2", "m3")
-    box(top, "m3", LO_DIP[1], LO_SENSE[0], 0.2, LO_SENSE[1])
-
-    # The line across the west half of the sense is mirrored by an open stub
-    # across the east half. With the west half alone under lo, the n side's
-    # filter and switch input took more lo than the p side, and the sense
-    # path's own lo mixing moved the calibration six codes off the null.
-    box(top, "m3", -0.2, LO_SENSE[0], LO_STUB, LO_SENSE[1])
+    via_stack(top, (-0.35, LO_SENSE[0], 0.35, LO_SENSE[1]), "m2", "m4")
+    box(top, "m4", LO_DIP[1], LO_SENSE[0], LO_STUB, LO_SENSE[1])
     box(top, "m3", LO_X[0], LO_SENSE[0], LO_DIP[0] + 0.4, LO_SENSE[1])
     box(top, "m3", LO_X[0], LO_Y[0], LO_X[1], LO_SENSE[1])
     via_stack(top, (LO_X[0], LO_Y[0], LO_X[1], LO_Y[1]), "m2", "m3")
 
-    # lo passes under the outp run on metal2, below a vss plate from the west trunk
-    box(top, "m2", LO_DIP[0], LO_SENSE[0], LO_DIP[1] + 0.4, LO_SENSE[1])
+    # lo passes under the outp run on metal2, below the same vss shield, which
+    # comes from the west trunk
+    box(top, "m2", LO_DIP[0], LO_SENSE[0], LO_DIP[1] + 0.7, LO_SENSE[1])
     via_stack(top, (LO_DIP[0], LO_SENSE[0], LO_DIP[0] + 0.4, LO_SENSE[1]), "m2", "m3")
-    via_stack(top, (LO_DIP[1], LO_SENSE[0], LO_DIP[1] + 0.4, LO_SENSE[1]), "m2", "m3")
-    shield = (VSS_WEST[0], LO_SENSE[0] - 1.0, -OUT_RUN[0] + 0.6, LO_SENSE[1] + 1.0)
-    box(top, "m3", *shield)
-    via_stack(top, (VSS_WEST[0], shield[1], VSS_WEST[1], shield[3]), "m3", "m4")
+    via_stack(top, (LO_DIP[1], LO_SENSE[0], LO_DIP[1] + 0.7, LO_SENSE[1]), "m2", "m4")
+    low, high = LO_SENSE[0] - 1.0, LO_SENSE[1] + 1.0
+    inner = (LO_SENSE[0] - 0.3, LO_SENSE[1] + 0.3)
+    west = -OUT_RUN[0] + 0.6
+    box(top, "m3", VSS_WEST[0], low, west, high)
+    via_stack(top, (VSS_WEST[0], low, VSS_WEST[1], high), "m3", "m4")
+
+    # the shield across the sense, open around the metal3 pads of the two
+    # risers to metal4 (at the dip's east end and on the axis)
+    box(top, "m3", west, low, LO_STUB, inner[0])
+    box(top, "m3", west, inner[1], LO_STUB, high)
+    box(top, "m3", LO_DIP[1] + 1.0, inner[0], -0.65, inner[1])
+    box(top, "m3", 0.65, inner[0], LO_STUB, inner[1])
 
 
 def supplies(top, converter, mix, sensor):
@@ -307,6 +317,15 @@ def supplies(top, converter, mix, sensor):
     via_stack(top, pad, "m1", "m3")
     box(top, "m3", pad[0], VDD_SENSE[0], VDD_TRUNK[1], VDD_SENSE[1])
     via_stack(top, (VDD_TRUNK[0], VDD_SENSE[0], VDD_TRUNK[1], VDD_SENSE[1]), "m3", "m4")
+
+    # The sense's outer tracks of sp and sn run down its edges beside the
+    # output runs, which carry the drains' 4 GHz swing, so a metal4 plate
+    # stands between them on each side, held by the sense's vss strap on the
+    # west and its vdd strap on the east.
+    east = (SENSE_PLATE_X[0], VDD_SENSE[0], SENSE_PLATE_X[1], SENSE_PLATE_TOP)
+    for plate, strap in ((mirrored(east), VSS_SENSE), (east, VDD_SENSE)):
+        box(top, "m4", *plate)
+        via_stack(top, (plate[0], strap[0], plate[2], strap[1]), "m3", "m4")
 
     # east blocks
     box(top, "m3", VSS_TRUNK[0], VSS_EAST[0], COMP_VSS_X[1], VSS_EAST[1])
@@ -363,6 +382,15 @@ def comparator_wiring(top, latch):
         box(top, "m4", column[0], strap[0], column[1], tap[3])
         via_stack(top, (column[0], strap[0], column[1], strap[1]), "m3", "m4")
 
+    # The op run passes over the strobe's turn, whose rising edge would reach
+    # op and not on at the moment of decision, so a plate on metal3 from the
+    # vdd column lies between them.
+    tap = latch.pin("vdd")
+    plate = (STROBE_X - 0.3, turn[0] - 0.3, strobe[0] - 0.4, turn[1] + 0.3)
+    box(top, "m3", *plate)
+    box(top, "m4", COMP_VDD_X[0], tap[3], COMP_VDD_X[1], plate[3])
+    via_stack(top, (COMP_VDD_X[0], plate[1], COMP_VDD_X[1], plate[3]), "m3", "m4")
+
 
 def bias_wiring(top, reference, converter):
     """Bias pins to the trunks, to the dac nb bus and down to the south edge."""
@@ -416,14 +444,20 @@ def preamp_wiring(top, amplifier, sensor, reference, latch):
     via_stack(top, (SN_X[0], port[1] - 0.15, SN_X[1], port[3] + 0.15), "m2", "m4")
     box(top, "m2", SN_X[0], port[1], port[2], port[3])
 
-    # sp leaves east of the axis, passes over the preamp and enters its sn from the east
+    # sp leaves east of the axis and enters the preamp's sn from the east, down
+    # a riser that mirrors the sn riser about the preamp's axis, so that each
+    # input lies as near its own side's plate riser. The phase lines leave
+    # the preamp's switches eastwards for its logic on metal2, so sp steps in
+    # to its pin on metal4 over them and drops onto the pin.
     port = amplifier.pin("sn")
     box(top, "m4", SENSE_TAP - 0.5, far[1], SENSE_TAP + 0.5, SP_Y[1])
     via_stack(top, (SENSE_TAP - 0.5, SP_Y[0], SENSE_TAP + 0.5, SP_Y[1]), "m3", "m4")
     box(top, "m3", SENSE_TAP - 0.5, SP_Y[0], SP_X[1], SP_Y[1])
-    box(top, "m3", SP_X[0], port[1] - 0.15, SP_X[1], SP_Y[1])
-    via_stack(top, (SP_X[0], port[1] - 0.15, SP_X[1], port[3] + 0.15), "m2", "m3")
-    box(top, "m2", port[0], port[1], SP_X[1], port[3])
+    via_stack(top, (SP_X[0], SP_Y[0], SP_X[1], SP_Y[1]), "m3", "m4")
+    box(top, "m4", SP_X[0], port[1] - 0.15, SP_X[1], SP_Y[1])
+    drop = (port[0], port[1] - 0.1, port[0] + 0.5, port[3] + 0.1)
+    via_stack(top, drop, "m2", "m4")
+    box(top, "m4", drop[0], port[1] - 0.15, SP_X[1], port[3] + 0.15)
 
     # nb up from the bias pin on metal4, beside the other bias lines
     pin = reference.pin("nb")
@@ -452,12 +486,15 @@ def preamp_wiring(top, amplifier, sensor, reference, latch):
     box(top, "m4", PREAMP_EN_X[0], foot[1], foot[2], foot[3])
     via_stack(top, foot, "m3", "m4")
 
-    # az east over the core, then down past the bias
+    # az drops from its line in the preamp's logic on metal3, under the op
+    # run, and leaves east on metal2 below the preamp's outputs, so that
+    # neither op nor on runs beside it to the comparator: its falling edge,
+    # a cycle before the strobe, would reach them unequally.
     bump = amplifier.map(PREAMP_AZ)
-    via_stack(top, bump, "m3", "m4")
-    box(top, "m4", bump[0], bump[1], AZ_X + 0.3, bump[3])
-    via_stack(top, (AZ_X - 0.2, bump[1] - 0.1, AZ_X + 0.3, bump[3] + 0.1), "m2", "m4")
-    box(top, "m2", AZ_X, SOUTH, AZ_X + 0.3, bump[3])
+    box(top, "m3", bump[0], AZ_Y[0], bump[2], bump[3])
+    via_stack(top, (bump[0], AZ_Y[0], bump[2], AZ_Y[1]), "m2", "m3")
+    box(top, "m2", bump[0], AZ_Y[0], AZ_X + 0.3, AZ_Y[1])
+    box(top, "m2", AZ_X, SOUTH, AZ_X + 0.3, AZ_Y[1])
     label(top, "m2", (AZ_X, SOUTH, AZ_X + 0.3, SOUTH + 1.0), "az")
 
     # op passes below on, so that each comes down onto its comparator input

@@ -19,7 +19,8 @@ from tests.test_spectrum import tones, uneven_time
 ROOT = Path(__file__).resolve().parents[1]
 
 UPCONVERT = ["upconvert", "--raw", "upconvert.raw", "--window", "60n", "80n"]
-SYSTEM    = ["system", "--raw", "system.raw", "--precal", "20n", "40n", "--window", "60n", "80n"]
+NULL      = ["--null", "100n", "120n", "120n", "140n"]
+SYSTEM    = ["system", "--raw", "system.raw", "--precal", "20n", "40n", "--window", "60n", "80n"] + NULL
 
 
 def db(ratio):
@@ -40,9 +41,33 @@ def run_folder(tmp_path, monkeypatch):
     tone = time >= 50e-9
     vant = np.where(tone, tones(time, [(4.5e9, 0.1, 0.3), (4.0e9, 3e-3, 1.1), (5.5e9, 2e-3, -2.0)]), tones(time, [(4.0e9, 20e-3, 0.4)]))
     vgate = np.where(tone, tones(time, [(500e6, 91.2e-3, 0.8)]), 0.0)
-    for name in ("upconvert.raw", "system.raw"):
-        write_raw(tmp_path / name, {"time": time, "vant": vant, "vgate": vgate})
+    write_raw(tmp_path / "upconvert.raw", {"time": time, "vant": vant, "vgate": vgate})
+    write_raw(tmp_path / "system.raw", system_columns())
     return tmp_path
+
+
+# The system bench's raw file: as above to 100 ns with the search's code 33,
+# then the code held at 32 and at 40 for 20 ns each, the tone running. The
+# carrier is 1 mV a code from a null at 32.6 along one phase, with 0.2 mV
+# that no code cancels at right angles to it.
+NULL_AT = 32.6
+
+
+def system_columns():
+    time = uneven_time(140e-9)
+    tone = time >= 50e-9
+    held = time >= 100e-9
+    high = time >= 120e-9
+    code = np.where(high, 40.0, np.where(held, 32.0, 33.0))
+
+    def carrier(level):
+        along = 1e-3 * (level - NULL_AT)
+        return tones(time, [(4.0e9, along, 0.7), (4.0e9, 0.2e-3, 0.7 + math.pi / 2)])
+
+    sideband = tones(time, [(4.5e9, 0.1, 0.3), (5.5e9, 2e-3, -2.0)])
+    vant = np.where(held, sideband + carrier(code), np.where(tone, sideband + tones(time, [(4.0e9, 3e-3, 1.1)]), tones(time, [(4.0e9, 20e-3, 0.4)])))
+    vgate = np.where(tone, tones(time, [(500e6, 91.2e-3, 0.8)]), 0.0)
+    return {"time": time, "vant": vant, "vgate": vgate, "code": code}
 
 
 # Held burst 20 to 70 ns, recalibrated burst 120 to 200 ns. Each burst
@@ -100,12 +125,14 @@ def test_upconvert(run_folder, capsys):
 def test_system(run_folder, capsys):
     assert main(SYSTEM) == 0
     out = capsys.readouterr().out
-    assert [line.split()[0] for line in out.splitlines()] == ["gain_db", "ft_dbc", "ft_precal_dbc", "im3_dbc"]
+    assert [line.split()[0] for line in out.splitlines()] == ["gain_db", "ft_dbc", "ft_precal_dbc", "im3_dbc", "null_code", "code_gap"]
     figures = printed(out)
     assert figures["gain_db"] == pytest.approx(db(0.1 / 0.0912), abs=0.01)
     assert figures["ft_dbc"] == pytest.approx(db(3e-3 / 0.1), abs=0.01)
     assert figures["ft_precal_dbc"] == pytest.approx(db(20e-3 / 0.1), abs=0.01)
     assert figures["im3_dbc"] == pytest.approx(db(2e-3 / 0.1), abs=0.01)
+    assert figures["null_code"] == pytest.approx(NULL_AT, abs=0.01)
+    assert figures["code_gap"] == pytest.approx(33 - NULL_AT, abs=0.01)
 
 
 def test_raw_taken_from_signoff_dir(run_folder, tmp_path_factory, monkeypatch, capsys):
@@ -181,8 +208,14 @@ def silent_gate(folder):
     (silent_gate,   UPCONVERT),
     (None,          ["upconvert", "--raw", "upconvert.raw", "--window", "90n", "110n"]),
     (None,          ["upconvert", "--raw", "upconvert.raw", "--window", "60n", "70n"]),
-    (None,          ["system", "--raw", "system.raw", "--precal", "20n", "30n", "--window", "60n", "80n"]),
-    (None,          ["system", "--raw", "system.raw", "--window", "60n", "80n"]),
+    (None,          ["system", "--raw", "system.raw", "--precal", "20n", "30n", "--window", "60n", "80n"] + NULL),
+    (None,          ["system", "--raw", "system.raw", "--window", "60n", "80n"] + NULL),
+    (None,          ["system", "--raw", "system.raw", "--precal", "20n", "40n", "--window", "60n", "80n"]),
+    (None,          ["system", "--raw", "system.raw", "--precal", "20n", "40n", "--window", "90n", "110n"] + NULL),
+    (None,          ["system", "--raw", "system.raw", "--precal", "20n", "40n", "--window", "60n", "80n",
+                     "--null", "100n", "120n", "119.9n", "139.9n"]),
+    (None,          ["system", "--raw", "system.raw", "--precal", "20n", "40n", "--window", "60n", "80n",
+                     "--null", "100n", "120n", "100n", "120n"]),
     (None,          ["upconvert", "--raw", "upconvert.raw", "--window", "60n", "80q"]),
 ])
 def test_failure_prints_no_figure(run_folder, capsys, spoil, argv):

@@ -105,12 +105,21 @@ The drawn blocks and their own configurations give the following figures.
 Each block's configuration simulates the blocks around it extracted too,
 so the mixer's gain equals the top-level one. The macro's own row runs the
 upconvert bench on the extracted macro, wiring between blocks included
-(-7.58 dB at tt against -7.63 dB for the blocks alone). Its system bench at
-tt, outside CI (`make macro`, `doc/macro_runs.md`), calibrates to code 33
-with -38.2 dBc after calibration, against code 32 for the blocks alone. Its
-first cut ended at code 26 with -22.5 dBc, because its lo line crossed one
-half of the sense, and the note on lo across the sense gives the runs and
-the mend. Five planted faults stand in the configurations, and each fails
+(-7.58 dB at tt against -7.63 dB for the blocks alone). Outside CI, `make
+macro` (2026-12-25, `doc/macro_runs.md`) runs the system bench on the
+extracted macro. With nominal devices the search ends within one LSB of the
+code that nulls the antenna's 4 GHz line at the four corners and at ss,
+1.98 V, 125 C: at code 32 at tt, ss_cold and ff_cold (-53.3 to -57.9 dBc
+after calibration), and at code 33, 0.9 LSB above the null, at ss_hot and
+at ss, 1.98 V, 125 C, where it leaves more feedthrough than it found
+(-39.1 and -39.5 dBc after calibration, against -50.4 and -50.2 dBc at
+mid-code before it). Its 21 fixed-seed mismatch samples (three at each of
+the four corners, nine at ss, 1.98 V, 125 C) end at -34.0 dBc or lower
+against the -25 dBc row, and one of them (ss, 1.98 V, 125 C, sample 8)
+leaves more than it found (-42.8 dBc before, -34.0 dBc after). The wires
+that reach the sense path are drawn alike for its two halves or shielded,
+and the note on wires beside the sense path gives the runs that found each
+coupling and its mend. Five planted faults stand in the configurations, and each fails
 its item: a slip in the bias (the replica at half width in the schematic
 and the layout alike, caught by psd_peak through the model) and a logic
 slip in the search (the strobe a cycle early, caught by the logic bench)
@@ -188,8 +197,10 @@ core-seconds of all runs, and prints `signoff/pending`. `make drift` runs the re
 (the code found at 27 C, then restored and recalibrated at the corner's
 temperature) outside CI and writes `doc/drift.md`. `make crossings` runs each block's shortest bench at the
 crossing corners outside CI and writes `doc/crossings.md`. `make macro`
-runs the upconvert bench at the corners and crossings and the system bench
-at tt on the extracted macro outside CI and writes `doc/macro_runs.md`. `make plots`
+runs the upconvert bench at the corners and crossings, the system bench
+with nominal devices and fixed-seed samples at the four corners and at ss,
+1.98 V, 125 C, and the recal bench at the four corners, all on the
+extracted macro outside CI, and writes `doc/macro_runs.md`. `make plots`
 runs the system bench at tt and the model bench at the four corners outside
 CI and draws the spectrum, calibration and PSD plots of the datasheet
 (`doc/datasheet.rst`), whose results tables are written by

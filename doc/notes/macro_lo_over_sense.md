@@ -22,12 +22,13 @@ couplings taken out, each at tt:
 | lo to the sense, gp, gn, outp, outn and sense_en | 32 | -52.6 dBc |
 
 The sense path mixes the lo that reaches one side's filter and switch
-input with its own lo, which reads as an offset. The lo line now has an
+input with its own lo, which reads as an offset. The lo line was given an
 open stub across the east half, a mirror of its run across the west half,
-ending short of the sense_en riser. The extraction then gives 0.147 and
+ending short of the sense_en riser. The extraction then gave 0.147 and
 0.146 fF to the two filter nodes, and 0.223 and 0.198 fF to the switch
 inputs.
 
 The system bench at tt on the macro then calibrated to code 33 with
--38.2 dBc after calibration and -59.6 dBc before it. The remaining code
-against the blocks alone is not traced.
+-38.2 dBc after calibration and -59.6 dBc before it. The note on wires
+beside the sense path traces the rest of that code and its mends, lo
+crossing the sense on metal4 over a vss plate among them.
