@@ -287,7 +287,10 @@ figure comes from transistors (every block extracted) or from the model.
      - transistors, startup bench
 
 The stretch rows are feedthrough after calibration at most -35 dBc, which
-11 of the 12 mismatch samples meet and ss_hot sample 1 misses (-31.9 dBc),
+with the blocks extracted alone 11 of the 12 mismatch samples meet and
+ss_hot sample 1 misses (-31.9 dBc), and which on the extracted macro every
+sample at the four corners meets and one of nine at ss, 1.98 V, 125 C
+misses (-34.0 dBc, section 12.1),
 and conversion gain at least -8 dB, which tt meets (-7.57 dB) and ss_hot
 misses (-8.82 dB in the system bench, -8.90 dB in the upconvert bench).
 Every figure in this section is from the CI run of commit dab223a on
@@ -331,17 +334,23 @@ preamplifier and comparator draw no current. The slot timing is as follows.
      - comparator strobed, the trial bit kept when cmp is high
 
 The trace below shows the gate difference through one calibration at tt
-(``make plots``, system bench at tt with nominal devices). The pair has no
-offset there, so the search walks back to mid-code.
+(``make plots``, system bench at tt with nominal devices, the blocks
+extracted alone). The pair has no offset there, so the search walks back to
+mid-code; on the extracted macro at tt it ends at mid-code as well
+(section 12.1).
 
 .. image:: calibration.png
 
 The search decides the following at each corner in the CI run named in
 section 5. Calibration takes 45 cycles from reset release in every run,
 nominal and mismatch samples alike, against at most 48. With nominal
-devices the pair has no offset, so the search ends at mid-code and the
-feedthrough is the circuit's own (-50.6 dBc at ss_hot to -55.9 dBc at
-ff_cold). The mismatch samples (three a corner, fixed seeds) start from
+devices the pair has no offset, so with the blocks extracted alone the
+search ends at mid-code and the feedthrough is the circuit's own (-50.6 dBc
+at ss_hot to -55.9 dBc at ff_cold). On the extracted macro it ends at
+mid-code at tt, ss_cold and ff_cold, and one code above it at ss_hot, where
+it leaves -39.1 dBc against -50.4 dBc before calibration, within the
+stretch row (section 12.1). With the blocks extracted alone the mismatch
+samples (three a corner, fixed seeds) start from
 -28.7 to -30.8 dBc before calibration and end at -31.9 dBc or lower
 after it, against at most -25 dBc (row lo_feedthrough) and -35 dBc
 (stretch). ss_hot sample 1 misses the stretch row: its search ends at
@@ -436,8 +445,13 @@ dab223a). The feedthrough is relative to the 4.5 GHz sideband.
      - 51
      - 51
 
-The recal_feedthrough row holds with 8.0 dB of margin (ff_cold, where
-the search ends one code above the others). In the CI run of d1fbb8e,
+The table is from the top level on its schematic with the blocks
+extracted alone. The recal_feedthrough row holds there with 8.0 dB of
+margin (ff_cold, where the search ends one code above the others). On the
+extracted macro (``make macro`` on 2026-12-25) the recalibration ends at
+code 50 at tt and ss_hot and 51 at ss_cold and ff_cold, with -52.2,
+-43.0, -46.1 and -45.5 dBc, so the row holds there with 8.0 dB as well
+(ss_cold). In the CI run of d1fbb8e,
 with bias and preamp from their schematics, ss_cold ended on code 51 at
 -45.6 dBc.
 
@@ -560,8 +574,10 @@ of commit dab223a). The 1.8 V devices are specified for supplies up to
      - 1.21
      - 1.47
 
-The pair exceeds 1.98 V at ff_cold by 0.14 V, because its drains swing
-about the supply (section 14). While the sense path is off, both legs of
+The pair exceeds 1.98 V at a 1.98 V supply, because its drains swing
+about the supply: by 0.14 V at ff_cold, and with slow devices hot as well
+(2.06 V at ss, 1.98 V, 125 C with passives high, on the extracted macro,
+``make macro`` on 2026-12-25; section 14). While the sense path is off, both legs of
 the vref divider are cut and a 360 kohm divider of the same ratio holds
 vref near 0.5 V, so the sense switches stay within the supply; before,
 vref rose to the supply with the drain swing on top (about 2.11 V against
@@ -648,7 +664,9 @@ margin at ff_cold is 1.2 dB. With 0.9 dB of margin, in the CI run of
 d1fbb8e, a residual offset of about 2.1 mV after calibration (about
 -29 dBc of feedthrough at ff_cold) would have used it up, so the PSD row
 holds for the residuals that the mismatch samples of the system bench
-leave (section 4). At the crossing of ff, 1.98 V, -40 C with passives
+leave with the blocks extracted alone (section 4). On the extracted macro
+the fixed-seed samples at ff_cold leave -39.9 dBc or lower, and every
+sample of ``make macro`` on 2026-12-25 -34.0 dBc or lower (section 12.1). At the crossing of ff, 1.98 V, -40 C with passives
 high, the model reads -41.78 dBm/MHz with the transistors' gain at
 -4.16 dB (recorded in the crossing runs).
 
@@ -1094,8 +1112,13 @@ window, the PSD margin and the feedthrough stretch.
        ff, 1.98 V, -40 C with passives high, from the crossing runs with
        bias and preamp on their schematics), short of the 2 dB aimed for.
    * - Feedthrough stretch
-     - Missed in ss_hot sample 1 (-31.9 dBc) and met in the other 11
-       samples of the CI run. The margin depends on the draws, which every
+     - With the blocks extracted alone, missed in ss_hot sample 1
+       (-31.9 dBc) and met in the other 11 samples of the CI run. On the
+       extracted macro (``make macro`` on 2026-12-25) met with nominal
+       devices at the four corners and in their 12 samples (-37.1 dBc or
+       lower), and missed in one of nine samples at ss, 1.98 V, 125 C
+       (-34.0 dBc), where calibration left more than it found
+       (-42.8 dBc). The margin depends on the draws, which every
        change to the extracted netlists changes. The sense path puts up to about
        one LSB between its null and the antenna's (section 6). Chopping the
        sense inputs is not built.
@@ -1117,6 +1140,8 @@ window, the PSD margin and the feedthrough stretch.
        about 58 fF on the plates. Turning the MIMs over is not tried.
    * - Drain voltage
      - The pair's peak drain-source voltage is 1.90 V at tt and 2.12 V at
-       ff_cold, above 1.98 V at ff_cold. No row judges it.
+       ff_cold. It exceeds 1.98 V at a 1.98 V supply, hot as well as cold
+       and with slow devices too (2.06 V at ss, 1.98 V, 125 C on the
+       macro). No row judges it.
    * - Model noise
      - The noise is an estimate from .noise with the tail held on.

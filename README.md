@@ -41,8 +41,8 @@ driver must centre its outputs on vcm, which the replica bias sets.
 
 ## 2. Results
 
-Every figure below comes from one `.ci/run` on a clean clone of commit
-dab223a on 2026-12-24 (empty HOME, CI=true, run alone on the machine),
+Unless another run is named beside it, every figure below comes from one
+`.ci/run` on a clean clone of commit dab223a on 2026-12-24 (empty HOME, CI=true, run alone on the machine),
 which ran `signoff run` whole on each configuration in `signoff/`. Every
 drawn block is simulated from its extracted layout (capacitance only, with
 its parallel fingers merged into one instance each) in every configuration,
@@ -81,9 +81,11 @@ figures.
 | gate_dc_ratio (own) | at least 0.95 | 1.00 | tt |
 
 The stretch row on conversion gain is missed at ss_hot (-8.90 dB against
--8 dB). Feedthrough after calibration misses its stretch row of -35 dBc in
-ss_hot sample 1 (-31.9 dBc at code 37) and meets it in the other 11
-mismatch samples. Each change to the extracted netlists changes the
+-8 dB). With the blocks extracted alone, feedthrough after calibration
+misses its stretch row of -35 dBc in ss_hot sample 1 (-31.9 dBc at code
+37) and meets it in the other 11 mismatch samples; on the extracted macro
+it meets it in every sample at the four corners and misses it in one of
+nine at ss, 1.98 V, 125 C (below). Each change to the extracted netlists changes the
 mismatch draws of every sample, and the note on the feedthrough stretch draws shows that the
 sense path itself puts up to about one LSB between its null and the
 antenna's. The model's LO+3fbb lies within 1 dB of the transistors' at the
@@ -136,9 +138,13 @@ edge) and restores a stored code at reset (`load`, `code_in`). The host
 must hold the baseband idle at vcm while done is low. While the sense path
 is off, a 5 uA divider holds its switch-side reference near 0.5 V, so the
 sense switches see at most 1.47 V (ff_cold). The pair's peak drain-source
-voltage is 1.90 V at tt and 2.12 V at ff_cold (vds_pair_peak_v). After a
-recalibration the search ends on code 50 (51 at
-ff_cold) against the 12 mV offset. The gain window of -8 to -5.3 dB is not
+voltage is 1.90 V at tt and 2.12 V at ff_cold (vds_pair_peak_v). The
+drains swing about the supply, so the pair exceeds 1.98 V at a 1.98 V
+supply, hot as well as cold and with slow devices too (2.06 V at ss,
+1.98 V, 125 C on the macro, `make macro` on 2026-12-25). With the blocks
+extracted alone a recalibration ends on code 50 (51 at ff_cold) against
+the 12 mV offset, with -43.0 dBc or lower; on the extracted macro it ends
+on code 50 or 51 with -43.0 dBc or lower too (`make macro`). The gain window of -8 to -5.3 dB is not
 met, and the note on the gain window budget gives the budget and eight
 attempts. The crossings are recorded in `doc/crossings.md` (`make
 crossings`, 2026-12-23, with bias and preamp then from their schematics),
