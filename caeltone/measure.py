@@ -137,7 +137,7 @@ def found_code(time, code, final):
     if not inside.any():
         raise MeasureError("code: no sample in the window")
     low, high = code[inside].min(), code[inside].max()
-    if round(low) != round(high) or abs(low - round(low)) > 0.1:
+    if round(low) != round(high) or max(abs(low - round(low)), abs(high - round(high))) > 0.1:
         raise MeasureError(f"code: not one whole code over the window ({low:.3f} to {high:.3f})")
     return round(low)
 

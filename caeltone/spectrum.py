@@ -119,9 +119,9 @@ def null_code(time, vant, low, high, codes=(32, 40)):
 
     The carrier is linear in the code, z(n) = z_low + (n - n_low) s with
     s = (z_high - z_low) / (n_high - n_low), and the code returned is the n
-    where |z(n)| is least. Both windows must span the same whole number of
-    LO periods from starts a whole number of periods apart, so that their
-    phases compare.
+    where |z(n)| is least. Each window spans a whole number of grid periods,
+    and the two must start a whole number of LO periods apart, so that
+    their phases compare.
     """
     z_low = tone_phasor(time, vant, *low, LO)
     z_high = tone_phasor(time, vant, *high, LO)

@@ -194,6 +194,12 @@ def with_nan(folder):
     write_raw(folder / "upconvert.raw", {"time": time, "vant": vant, "vgate": tones(time, [(500e6, 0.1, 0.0)])})
 
 
+def fractional_code(folder):
+    columns = system_columns()
+    columns["code"] = columns["code"] + 0.3
+    write_raw(folder / "system.raw", columns)
+
+
 def silent_gate(folder):
     time = uneven_time(100e-9)
     write_raw(folder / "upconvert.raw", {"time": time, "vant": tones(time, [(4.5e9, 0.1, 0.0)]), "vgate": np.zeros_like(time)})
@@ -206,6 +212,7 @@ def silent_gate(folder):
     (without_vgate, UPCONVERT),
     (with_nan,      UPCONVERT),
     (silent_gate,   UPCONVERT),
+    (fractional_code, SYSTEM),
     (None,          ["upconvert", "--raw", "upconvert.raw", "--window", "90n", "110n"]),
     (None,          ["upconvert", "--raw", "upconvert.raw", "--window", "60n", "70n"]),
     (None,          ["system", "--raw", "system.raw", "--precal", "20n", "30n", "--window", "60n", "80n"] + NULL),

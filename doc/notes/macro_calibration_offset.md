@@ -30,7 +30,7 @@ out, each through the system bench at that corner with nominal devices
    preamp's park and hold lines, which switch with az: 1.06 fF to park and
    0.74 fF to hold, against 0.09 fF and none on sn. Mend: sp comes down a
    riser that mirrors the sn riser about the preamp's axis and steps to
-   its pin on metal4 over the phase lines. sp now has 0.19 and 0.15 fF,
+   its pin on metal4 over the phase lines. sp now has 0.20 and 0.16 fF,
    of which the preamp alone has 0.15 and 0.09 fF on that pin.
 2. The system bench at tt then ended at code 31. Its sense and preamp
    outputs, read 1 ns before each strobe in a scratch copy, put the
