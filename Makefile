@@ -152,8 +152,8 @@ crossings: all
 # xsense_xp and so on, so it runs from a copy with those names and its
 # includes moved to the copy's folder.
 MACRO_CONFIG  := crossings/macro.toml
-MACRO_CORNERS := tt,ss_cold,ss_hot,ff_cold,$(CROSS_CORNERS)
 MACRO_FOUR    := tt,ss_cold,ss_hot,ff_cold
+MACRO_CORNERS := $(MACRO_FOUR),$(CROSS_CORNERS)
 MACRO_SYSTEM  := $(MACRO_FOUR),ss_hot_1v98
 MACRO_FIGURES := code_final null_code code_gap ft_precal_dbc ft_dbc
 

@@ -54,6 +54,7 @@ LO_X       = (-42.5, -41.5)     # metal3 up to the sense
 LO_SENSE   = (163.4, 163.8)
 LO_DIP     = (-38.0, -25.9)     # metal2 under the vss shield at the outp run
 LO_STUB    = 25.0               # open end across the sense, short of the sense_en riser
+SHIELD_CLEAR = 0.3              # metal3 spacing of the vss shield to the lo risers' pads
 
 # supplies
 RING       = (-0.9, -1.5, 26.74, -0.9)   # dac substrate ring, lower side
@@ -245,8 +246,10 @@ def local_oscillator(top, mix, sensor):
     # The line across the west half is mirrored by an open stub across the
     # east half, short of the sense_en riser.
     switch = sensor.pin("lo")
+    axis = (-0.35, LO_SENSE[0], 0.35, LO_SENSE[1])                # riser on the axis
+    dip = (LO_DIP[1], LO_SENSE[0], LO_DIP[1] + 0.7, LO_SENSE[1])  # riser at the dip's east end
     box(top, "m2", switch[0], switch[1], switch[2], LO_SENSE[1])
-    via_stack(top, (-0.35, LO_SENSE[0], 0.35, LO_SENSE[1]), "m2", "m4")
+    via_stack(top, axis, "m2", "m4")
     box(top, "m4", LO_DIP[1], LO_SENSE[0], LO_STUB, LO_SENSE[1])
     box(top, "m3", LO_X[0], LO_SENSE[0], LO_DIP[0] + 0.4, LO_SENSE[1])
     box(top, "m3", LO_X[0], LO_Y[0], LO_X[1], LO_SENSE[1])
@@ -254,11 +257,11 @@ def local_oscillator(top, mix, sensor):
 
     # lo passes under the outp run on metal2, below the same vss shield, which
     # comes from the west trunk
-    box(top, "m2", LO_DIP[0], LO_SENSE[0], LO_DIP[1] + 0.7, LO_SENSE[1])
+    box(top, "m2", LO_DIP[0], LO_SENSE[0], dip[2], LO_SENSE[1])
     via_stack(top, (LO_DIP[0], LO_SENSE[0], LO_DIP[0] + 0.4, LO_SENSE[1]), "m2", "m3")
-    via_stack(top, (LO_DIP[1], LO_SENSE[0], LO_DIP[1] + 0.7, LO_SENSE[1]), "m2", "m4")
+    via_stack(top, dip, "m2", "m4")
     low, high = LO_SENSE[0] - 1.0, LO_SENSE[1] + 1.0
-    inner = (LO_SENSE[0] - 0.3, LO_SENSE[1] + 0.3)
+    inner = (LO_SENSE[0] - SHIELD_CLEAR, LO_SENSE[1] + SHIELD_CLEAR)
     west = -OUT_RUN[0] + 0.6
     box(top, "m3", VSS_WEST[0], low, west, high)
     via_stack(top, (VSS_WEST[0], low, VSS_WEST[1], high), "m3", "m4")
@@ -267,8 +270,8 @@ def local_oscillator(top, mix, sensor):
     # risers to metal4 (at the dip's east end and on the axis)
     box(top, "m3", west, low, LO_STUB, inner[0])
     box(top, "m3", west, inner[1], LO_STUB, high)
-    box(top, "m3", LO_DIP[1] + 1.0, inner[0], -0.65, inner[1])
-    box(top, "m3", 0.65, inner[0], LO_STUB, inner[1])
+    box(top, "m3", dip[2] + SHIELD_CLEAR, inner[0], axis[0] - SHIELD_CLEAR, inner[1])
+    box(top, "m3", axis[2] + SHIELD_CLEAR, inner[0], LO_STUB, inner[1])
 
 
 def supplies(top, converter, mix, sensor):
